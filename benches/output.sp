@@ -1,0 +1,57 @@
+output: four output currents, error, ripple and supply current
+* ------------------------------------------------------------------------------
+* output.sp   whole circuit in normal operation
+* ------------------------------------------------------------------------------
+
+.include ../spice/pudscbias.spice
+
+.param duty = 0.5
+
+* supplies
+Vdd     vdd_s  0      {vdd}
+Vpd     pd_s   0      PWL(0 {vdd} 2u {vdd} 2.001u 0)
+
+.include harness.inc
+
+* replica of the drawn capacitor, ramped to read its value
+Xcrep   crep   0      cap_cmim w=36.5u l=36.5u
+Vcrep   crep   0      PWL(0 0 32u 0.5)
+
+.control
+save i(vdd) i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) p_vref p_fclk
+tran 2n 32u
+let i1 = i(vl1)
+let i2 = i(vl2)
+let i3 = i(vl3)
+let i4 = i(vl4)
+meas tran cur1 avg i1 from=27u to=32u
+meas tran cur2 avg i2 from=27u to=32u
+meas tran cur3 avg i3 from=27u to=32u
+meas tran cur4 avg i4 from=27u to=32u
+meas tran idd avg i(vdd) from=27u to=32u
+meas tran icrep avg i(vcrep) from=27u to=32u
+let cdrawn = -icrep * 32e-6 / 0.5
+let ideal = v(p_vref)[0] * v(p_fclk)[0] * cdrawn
+let iout1_ua = cur1 * 1e6
+let iout2_ua = cur2 * 1e6
+let iout3_ua = cur3 * 1e6
+let iout4_ua = cur4 * 1e6
+let err1 = 100 * abs(cur1 / ideal - 1)
+let err2 = 100 * abs(cur2 / ideal - 1)
+let err3 = 100 * abs(cur3 / ideal - 1)
+let err4 = 100 * abs(cur4 / ideal - 1)
+let idd_ua = -idd * 1e6
+let c_pf = cdrawn * 1e12
+echo "c_pf = $&c_pf"
+echo "iout_ua = $&iout1_ua"
+echo "iout_ua = $&iout2_ua"
+echo "iout_ua = $&iout3_ua"
+echo "iout_ua = $&iout4_ua"
+echo "error_pct = $&err1"
+echo "error_pct = $&err2"
+echo "error_pct = $&err3"
+echo "error_pct = $&err4"
+echo "idd_ua = $&idd_ua"
+wrdata output.txt i1 i2 i3 i4
+.endc
+.end

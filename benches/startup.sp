@@ -1,0 +1,29 @@
+startup: settling of every output after a supply ramp
+* ------------------------------------------------------------------------------
+* startup.sp   supply ramped from 0 V in 20 us with pd low
+* ------------------------------------------------------------------------------
+
+.include ../spice/pudscbias.spice
+
+.param duty = 0.5
+
+* supplies
+Vdd     vdd_s  0      PWL(0 0 20u {vdd})
+Vpd     pd_s   0      0
+
+.include harness.inc
+
+.control
+save i(vl1) i(vl2) i(vl3) i(vl4) xdut.x xdut.gn
+tran 2n 60u
+let i1 = i(vl1)
+let i2 = i(vl2)
+let i3 = i(vl3)
+let i4 = i(vl4)
+meas tran x_max max xdut.x from=20u to=60u
+meas tran gn_max max xdut.gn from=20u to=60u
+echo "x_max_v = $&x_max"
+echo "gn_max_v = $&gn_max"
+wrdata startup.txt i1 i2 i3 i4
+.endc
+.end

@@ -1,0 +1,64 @@
+* ------------------------------------------------------------------------------
+* core.spice   switched-capacitor reference core with OTA and diode
+* ------------------------------------------------------------------------------
+
+.subckt core vdd vss vref ph1 ph1d ph2 ph2d en en_b fast x fb gn d vcas vbp
+
+* switched capacitor
+* The bottom-plate switches take the early phases, so the late top-plate
+* switches open onto a floating plate and their injection is not sampled.
+Xs_ref  vref_s ph1d top  vss sg13_lv_nmos w=2u   l=0.13u ng=1 ; vref overdrive is small at slow_cold
+Xs_top  top    ph2d vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+Xs_bot  bot    ph1  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; bottom plate near 0 V
+Xs_x    bot    ph2  x    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xcsw    top    bot  cap_cmim w=36.5u l=36.5u                  ; C = 2.0 pF drawn
+
+* virtual ground
+Xcx1    x      vss  cap_cmim w=70u l=70u                      ; Cx 14.7 pF in two plates
+Xcx2    x      vss  cap_cmim w=70u l=70u
+
+* amplifier and follower
+Xamp    vdd vss vss fb gn tail en_b ota
+Xfollow d      gn   x    vss sg13_hv_nmos w=10u l=1u ng=2     ; thick oxide keeps gn near 0.6 V, gm/ID near 22
+
+* cascoded diode
+Xdiode  p      d    vdd  vdd sg13_lv_pmos w=6u l=8u ng=1      ; same device as the mirror sources
+Xdcas   d      vcas p    vdd sg13_lv_pmos w=6u l=1u ng=1      ; same device as the output cascodes
+Xcd1    d      vdd  cap_cmim w=68u l=68u                      ; Cd 13.9 pF, diode pole near 110 kHz
+Xcd2    d      vdd  cap_cmim w=68u l=68u
+
+* OTA tail filter
+Xrt     d      tail vss rppd w=0.5u l=26u b=0                 ; 13.5 kOhm
+Xct     tail   vdd  cap_cmim w=20u l=20u                      ; 0.6 pF, pole near 20 MHz
+
+* two RC sections to vbp
+* Small capacitors with long resistors, because every farad here also hangs on
+* d through 1/gm of the diode and slows its settling.
+Xr1     d      f1   vss rppd w=0.5u l=600u b=0                ; 306 kOhm
+Xc1     f1     vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF, pole near 260 kHz
+Xr2     f1     vbp  vss rppd w=0.5u l=600u b=0
+Xc2     vbp    vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF plus 1 pF of mirror gates
+
+* fast-settle switches across the resistors
+Xfinv_p fast_b fast vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
+Xfinv_n fast_b fast vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
+Xf1_p   d      fast_b f1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xf1_n   d      fast   f1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xf2_p   f1     fast_b vbp vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xf2_n   f1     fast   vbp vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* power-down
+Xpd_d   d      en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+Xpd_f1  f1     en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+Xpd_vbp vbp    en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
+Xpd_gn  gn     en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+Xpd_x   x      en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+
+* wire loads
+Rw_vref vref   vref_s 20
+Cw_vref vref_s vss  30f
+Cw_x    x      vss  20f
+Cw_gn   gn     vss  10f
+Cw_vbp  vbp    vss  50f
+
+.ends core

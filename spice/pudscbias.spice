@@ -1,0 +1,38 @@
+* ------------------------------------------------------------------------------
+* pudscbias.spice   bias generator top level
+* ------------------------------------------------------------------------------
+
+.subckt pudscbias vdd vss vref clk pd test_en test_sel0 test_sel1 iout1 iout2 iout3 iout4 atest
+
+* always-on control and switched rail
+Xenable  vdd vss clk pd en en_b clk_g enable
+Xsleep   vdd vss en en_b vdd_sw ready ph1 ph1d ph2 ph2d fast sel1 sel2 sel3 sel4 sleep
+Xphases  vdd_sw vss clk_g en ready test_en test_sel0 test_sel1 ph1 ph1d ph2 ph2d fast
++        sel1 sel2 sel3 sel4 phases
+
+* reference core, the OTA input fb closes on x here
+Xcore    vdd vss vref ph1_c ph1d_c ph2_c ph2d_c en en_b fast_c x x gn d vcas vbp core
+Xstartup vdd vss d gn en en_b startup
+
+* distribution
+Xmirror  vdd vss vbp_m vcas_m en en_b sel1 sel2 sel3 sel4 iout1 iout2 iout3 iout4 atest mirror
+
+* wire loads
+* Phase lines run about 100 um from the logic to the switches, the bias lines
+* about 200 um to the mirror.
+Rw_ph1   ph1    ph1_c   15
+Rw_ph1d  ph1d   ph1d_c  15
+Rw_ph2   ph2    ph2_c   15
+Rw_ph2d  ph2d   ph2d_c  15
+Rw_fast  fast   fast_c  15
+Cw_ph1   ph1_c  vss     15f
+Cw_ph1d  ph1d_c vss     15f
+Cw_ph2   ph2_c  vss     15f
+Cw_ph2d  ph2d_c vss     15f
+Cw_fast  fast_c vss     15f
+Rw_vbp   vbp    vbp_m   30
+Rw_vcas  vcas   vcas_m  30
+Cw_vbp   vbp_m  vss     30f
+Cw_vcas  vcas_m vss     30f
+
+.ends pudscbias

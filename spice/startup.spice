@@ -1,0 +1,31 @@
+* ------------------------------------------------------------------------------
+* startup.spice   start-up detector on the diode node
+* ------------------------------------------------------------------------------
+
+.subckt startup vdd vss d gn en en_b
+
+* detector
+* The replica copies a quarter of the diode current against a fixed sink,
+* so sense stays low until the diode carries about 0.3 uA.
+Xrep    sense  d    vdd  vdd sg13_lv_pmos w=1.5u l=8u ng=1    ; quarter of the diode W/L
+Xsink1  sense  en   s1   vss sg13_lv_nmos w=0.15u l=40u ng=1   ; four long devices in series, about 60 nA
+Xsink2  s1     en   s2   vss sg13_lv_nmos w=0.15u l=40u ng=1
+Xsink3  s2     en   s3   vss sg13_lv_nmos w=0.15u l=40u ng=1
+Xsink4  s3     en   vss  vss sg13_lv_nmos w=0.15u l=40u ng=1
+Xhold   sense  en   vdd  vdd sg13_lv_pmos w=0.15u l=1u ng=1    ; sense high in power-down
+
+* inverter
+Xinv_p  kick   sense vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
+Xinv_n  kick   sense vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+
+* pull d down directly
+* Pulling d itself, rather than charging gn, brings Cd down without routing
+* its charge through the follower into Cx.
+Xpull   d      kick vss  vss sg13_lv_nmos w=0.3u l=2u ng=1    ; tens of uA, limited by L
+
+* small kick into gn
+Xinj    gn     kick_b vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; tens of nA, helps the OTA leave the rail
+Xkb_p   kick_b kick vdd  vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
+Xkb_n   kick_b kick vss  vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+
+.ends startup
