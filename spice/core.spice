@@ -22,8 +22,8 @@ Xamp    vdd vss vss fb gn tail en_b ota
 Xfollow d      gn   x    vss sg13_hv_nmos w=10u l=1u ng=2     ; thick oxide keeps gn near 0.6 V, gm/ID near 22
 
 * cascoded diode
-Xdiode  p      d    vdd  vdd sg13_lv_pmos w=6u l=8u ng=1      ; same device as the mirror sources
-Xdcas   d      vcas p    vdd sg13_lv_pmos w=6u l=1u ng=1      ; same device as the output cascodes
+Xdiode  p      d    vdd  vdd sg13_lv_pmos w=8u l=5u ng=2      ; same device as the mirror sources
+Xdcas   d      vcas p    vdd sg13_hv_pmos w=16u l=1u ng=4     ; same device as the output cascodes
 Xcd1    d      vdd  cap_cmim w=68u l=68u                      ; Cd 13.9 pF, diode pole near 110 kHz
 Xcd2    d      vdd  cap_cmim w=68u l=68u
 
@@ -39,13 +39,22 @@ Xc1     f1     vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF, pole near 
 Xr2     f1     vbp  vss rppd w=0.5u l=600u b=0
 Xc2     vbp    vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF plus 1 pF of mirror gates
 
-* fast-settle switches across the resistors
-Xfinv_p fast_b fast vdd  vdd sg13_lv_pmos w=0.3u l=0.13u ng=1
-Xfinv_n fast_b fast vss  vss sg13_lv_nmos w=0.15u l=0.13u ng=1
-Xf1_p   d      fast_b f1 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xf1_n   d      fast   f1 vss sg13_lv_nmos w=1u l=0.13u ng=1
-Xf2_p   f1     fast_b vbp vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xf2_n   f1     fast   vbp vss sg13_lv_nmos w=1u l=0.13u ng=1
+* fast-settle paths across the resistors
+* Each path is a quarter of its resistor, so vbp follows the mean of d four
+* times faster while fast is high but never takes a sample of its ripple.
+* Half-size dummies of opposite phase take back the switch charge.
+Xfinv_p fast_b fast vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xfinv_n fast_b fast vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xf1_p   d      fast_b m1 vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; 5 kOhm at 0.55 V, slow_cold
+Xf1_n   d      fast   m1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xf1d_p  m1     fast   m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xf1d_n  m1     fast_b m1 vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xrf1    m1     f1   vss rppd w=0.5u l=150u b=0                ; 77 kOhm
+Xf2_p   f1     fast_b m2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
+Xf2_n   f1     fast   m2 vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xf2d_p  m2     fast   m2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
+Xf2d_n  m2     fast_b m2 vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xrf2    m2     vbp  vss rppd w=0.5u l=150u b=0
 
 * power-down
 Xpd_d   d      en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1

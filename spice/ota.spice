@@ -5,8 +5,8 @@
 .subckt ota vdd vss inp inn out tail en_b
 
 * tail and second-stage load, gate from the filtered diode node
-Xtail   s    tail vdd vdd sg13_lv_pmos w=6u l=8u ng=1   ; diode copy, 1 uA, sets the slew rate
-Xload2  out  tail vdd vdd sg13_lv_pmos w=6u l=8u ng=1   ; diode copy, 1 uA
+Xtail   s    tail vdd vdd sg13_lv_pmos w=8u l=5u ng=2   ; diode copy, 1 uA, sets the slew rate
+Xload2  out  tail vdd vdd sg13_lv_pmos w=8u l=5u ng=2   ; diode copy, 1 uA
 
 * input pair
 * Bulk at vdd and strong inversion raise VSG, which buys drain headroom at

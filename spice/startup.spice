@@ -7,7 +7,7 @@
 * detector
 * The replica copies a quarter of the diode current against a fixed sink,
 * so sense stays low until the diode carries about 0.3 uA.
-Xrep    sense  d    vdd  vdd sg13_lv_pmos w=1.5u l=8u ng=1    ; quarter of the diode W/L
+Xrep    sense  d    vdd  vdd sg13_lv_pmos w=2u l=5u ng=1      ; quarter of the diode W/L
 Xsink1  sense  en   s1   vss sg13_lv_nmos w=0.15u l=40u ng=1   ; four long devices in series, about 60 nA
 Xsink2  s1     en   s2   vss sg13_lv_nmos w=0.15u l=40u ng=1
 Xsink3  s2     en   s3   vss sg13_lv_nmos w=0.15u l=40u ng=1
