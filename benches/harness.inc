@@ -33,6 +33,10 @@ Vl3     l3     0      {vload}
 Vl4     l4     0      {vload}
 
 * test pad
+* The pad's clamps tie their gate resistors to the global substrate node,
+* which has no other path to ground.
+.global sub!
+Rsub    sub!   0      1
 Xpad    0 vdd 0 iovdd padpin atest sg13g2_IOPadAnalog
 Viovdd  iovdd  0      {iovdd}
 Rtester padpin ptest  1k

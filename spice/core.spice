@@ -19,7 +19,7 @@ Xcx2    x      vss  cap_cmim w=70u l=70u
 
 * amplifier and follower
 Xamp    vdd vss vss fb gn tail en_b ota
-Xfollow d      gn   x    vss sg13_hv_nmos w=10u l=1u ng=2     ; thick oxide keeps gn near 0.6 V, gm/ID near 22
+Xfollow d      gn   x    vss sg13_hv_nmos w=10u l=1u ng=2     ; thick oxide keeps gn near 0.6 V, gm/ID near 25
 
 * cascoded diode
 Xdiode  p      d    vdd  vdd sg13_lv_pmos w=8u l=5u ng=2      ; same device as the mirror sources
@@ -45,7 +45,7 @@ Xc2     vbp    vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF plus 1 pF o
 * Half-size dummies of opposite phase take back the switch charge.
 Xfinv_p fast_b fast vdd  vdd sg13_lv_pmos w=0.6u l=0.13u ng=1
 Xfinv_n fast_b fast vss  vss sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xf1_p   d      fast_b m1 vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; 5 kOhm at 0.55 V, slow_cold
+Xf1_p   d      fast_b m1 vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; 18 kOhm at slow_cold, small against 77 kOhm
 Xf1_n   d      fast   m1 vss sg13_lv_nmos w=2u l=0.13u ng=1
 Xf1d_p  m1     fast   m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xf1d_n  m1     fast_b m1 vss sg13_lv_nmos w=1u l=0.13u ng=1

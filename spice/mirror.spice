@@ -101,7 +101,7 @@ Xsink_out     vcas_o sink vss vss            sg13_lv_nmos w=2u l=4u
 Xsink_test    vcas_t sink vss vss            sg13_lv_nmos w=2u l=4u
 
 * stack
-Xstack_switch stack_top en_b vdd vdd         sg13_hv_pmos w=1u l=0.45u   $ drop below 5 mV at 0.75 uA
+Xstack_switch stack_top en_b vdd vdd         sg13_hv_pmos w=1u l=0.45u   $ 15 mV drop at slow_cold, part of the source VSD
 Xtriode1      stack vcas stack_top vdd       sg13_hv_pmos w=3u l=8u      $ three units for three replicas
 Xtriode2      stack vcas stack_top vdd       sg13_hv_pmos w=3u l=8u      $ sets VSD near 0.17 V at typical
 Xtriode3      stack vcas stack_top vdd       sg13_hv_pmos w=3u l=8u

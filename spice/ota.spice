@@ -11,7 +11,7 @@ Xload2  out  tail vdd vdd sg13_lv_pmos w=8u l=5u ng=2   ; diode copy, 1 uA
 * input pair
 * Bulk at vdd and strong inversion raise VSG, which buys drain headroom at
 * 0 V common mode and more tail current for the same loop bandwidth.
-Xin_n   a    inn  s   vdd sg13_lv_pmos w=1u l=10u ng=1  ; gm/ID near 6.5 at 0.5 uA
+Xin_n   a    inn  s   vdd sg13_lv_pmos w=1u l=10u ng=1  ; gm/ID near 6 at 0.5 uA
 Xin_p   b    inp  s   vdd sg13_lv_pmos w=1u l=10u ng=1
 
 * mirror load

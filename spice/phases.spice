@@ -10,24 +10,27 @@
 * ----------------------------------------------------------------------------
 * Non-overlap generator
 * ----------------------------------------------------------------------------
-* Each phase runs NOR, delay, early output, delay, late output, and its late
-* output is fed back to the other NOR through a third delay. dlygate4sd3 is
-* the shortest kit delay that still gives 0.3 ns at fast_hot.
+* Each group starts when its clock level is present and the other late phase
+* has fallen. Two dlygate4sd3 cells give the late phase, and an AND of start
+* and late phase gives the early one. The early phase so falls one AND delay
+* after its clock edge and the late phase two delay cells later, and the
+* other group rises only two delay cells after that. One dlygate4sd3 in that
+* path leaves about 0.3 ns of non-overlap at fast_hot, below 0.5 ns.
 
 xclk_inv   clk_b     clk_g                  vdd_sw vss sg13g2_inv_1
 xen_inv    en_n      en                     vdd_sw vss sg13g2_inv_1
 
 * clock-high phase
-xnor1      start1    clk_b     late2_fb     vdd_sw vss sg13g2_nor2_1
-xdly1      ph1       start1                 vdd_sw vss sg13g2_dlygate4sd3_1
-xdly1d     ph1d      ph1                    vdd_sw vss sg13g2_dlygate4sd3_1
-xfb1       late1_fb  ph1d                   vdd_sw vss sg13g2_dlygate4sd3_1
+xstart1    start1    clk_b     ph2d         vdd_sw vss sg13g2_nor2_1
+xdly1a     mid1      start1                 vdd_sw vss sg13g2_dlygate4sd3_1
+xdly1b     ph1d      mid1                   vdd_sw vss sg13g2_dlygate4sd3_1
+xearly1    ph1       start1    ph1d         vdd_sw vss sg13g2_and2_1
 
 * clock-low phase, held off while en is low
-xnor2      start2    clk_g     late1_fb en_n vdd_sw vss sg13g2_nor3_1
-xdly2      ph2       start2                 vdd_sw vss sg13g2_dlygate4sd3_1
-xdly2d     ph2d      ph2                    vdd_sw vss sg13g2_dlygate4sd3_1
-xfb2       late2_fb  ph2d                   vdd_sw vss sg13g2_dlygate4sd3_1
+xstart2    start2    clk_g     ph1d  en_n   vdd_sw vss sg13g2_nor3_1
+xdly2a     mid2      start2                 vdd_sw vss sg13g2_dlygate4sd3_1
+xdly2b     ph2d      mid2                   vdd_sw vss sg13g2_dlygate4sd3_1
+xearly2    ph2       start2    ph2d         vdd_sw vss sg13g2_and2_1
 
 * ----------------------------------------------------------------------------
 * Settle counter
@@ -38,18 +41,23 @@ xfb2       late2_fb  ph2d                   vdd_sw vss sg13g2_dlygate4sd3_1
 
 xreset     reset_b   en        ready        vdd_sw vss sg13g2_and2_1
 
+* Release is taken on a falling clk_g edge, because ready rises at any time
+* and a release just ahead of a rising edge could let that edge count or not.
+xrelease   run       clk_b     vdd_sw  reset_b  vdd_sw vss sg13g2_dfrbpq_1
+
 xnext0     d0        q0        q3           vdd_sw vss sg13g2_nor2_1
 xnext1     d1        q1        q0           vdd_sw vss sg13g2_xor2_1
 xcarry1    carry1    q1        q0           vdd_sw vss sg13g2_and2_1
 xnext2     d2        q2        carry1       vdd_sw vss sg13g2_xor2_1
 xnext3     d3        q2        carry1   q3  vdd_sw vss sg13g2_a21o_1
 
-xbit0      q0 q0_n   clk_g     d0  reset_b  vdd_sw vss sg13g2_dfrbp_1
-xbit1      q1 q1_n   clk_g     d1  reset_b  vdd_sw vss sg13g2_dfrbp_1
-xbit2      q2 q2_n   clk_g     d2  reset_b  vdd_sw vss sg13g2_dfrbp_1
-xbit3      q3 q3_n   clk_g     d3  reset_b  vdd_sw vss sg13g2_dfrbp_1
+xbit0      q0        clk_g     d0   run     vdd_sw vss sg13g2_dfrbpq_1
+xbit1      q1        clk_g     d1   run     vdd_sw vss sg13g2_dfrbpq_1
+xbit2      q2        clk_g     d2   run     vdd_sw vss sg13g2_dfrbpq_1
+xbit3      q3        clk_g     d3   run     vdd_sw vss sg13g2_dfrbpq_1
 
-xfast      fast      reset_b   q3_n         vdd_sw vss sg13g2_and2_1
+* fast = run and not q3
+xfast      fast      q3        run          vdd_sw vss sg13g2_nor2b_1
 
 * ----------------------------------------------------------------------------
 * Test decode

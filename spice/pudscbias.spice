@@ -19,7 +19,9 @@ Xmirror  vdd vss vbp_m vcas_m en en_b sel1 sel2 sel3 sel4 iout1 iout2 iout3 iout
 
 * wire loads
 * Phase lines run about 100 um from the logic to the switches, the bias lines
-* about 200 um to the mirror.
+* about 200 um to the mirror, clk and pd about 100 um from their pins.
+Cw_clk   clk    vss     20f
+Cw_pd    pd     vss     20f
 Rw_ph1   ph1    ph1_c   15
 Rw_ph1d  ph1d   ph1d_c  15
 Rw_ph2   ph2    ph2_c   15

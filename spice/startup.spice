@@ -6,9 +6,9 @@
 
 * detector
 * The replica copies a quarter of the diode current against a fixed sink,
-* so sense stays low until the diode carries about 0.3 uA.
+* so sense stays low until the diode carries about 0.5 uA.
 Xrep    sense  d    vdd  vdd sg13_lv_pmos w=2u l=5u ng=1      ; quarter of the diode W/L
-Xsink1  sense  en   s1   vss sg13_lv_nmos w=0.15u l=40u ng=1   ; four long devices in series, about 60 nA
+Xsink1  sense  en   s1   vss sg13_lv_nmos w=0.15u l=40u ng=1   ; four long devices in series, about 0.12 uA
 Xsink2  s1     en   s2   vss sg13_lv_nmos w=0.15u l=40u ng=1
 Xsink3  s2     en   s3   vss sg13_lv_nmos w=0.15u l=40u ng=1
 Xsink4  s3     en   vss  vss sg13_lv_nmos w=0.15u l=40u ng=1
@@ -24,7 +24,7 @@ Xinv_n  kick   sense vss vss sg13_lv_nmos w=0.15u l=2u ng=1
 Xpull   d      kick vss  vss sg13_lv_nmos w=0.3u l=2u ng=1    ; tens of uA, limited by L
 
 * small kick into gn
-Xinj    gn     kick_b vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; tens of nA, helps the OTA leave the rail
+Xinj    gn     kick_b vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; about 0.5 uA, helps the OTA leave the rail
 Xkb_p   kick_b kick vdd  vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
 Xkb_n   kick_b kick vss  vss sg13_lv_nmos w=0.15u l=0.5u ng=1
 
