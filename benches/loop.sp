@@ -43,25 +43,27 @@ Xcrep   crep   0      cap_cmim w=36.5u l=36.5u
 Vcrep   crep   0      DC 0 AC 1
 
 .control
+* Values are carried as variables, because every analysis opens a new plot.
 op
 let vsupply = v(vdd)
 let fck = v(pfclk)
+set supply = "$&vsupply"
+set clock = "$&fck"
 ac lin 1 1e5 1e5
 let cdrawn = abs(imag(i(vcrep)) / (2 * pi * 1e5))
-let rmean = 1 / (fck * cdrawn)
+let rmean = 1 / ($clock * cdrawn)
 alter rload = $&rmean
 
 * ph1 and ph1d closed, then ph2 and ph2d
-let state = 1
-while state <= 2
-  if state = 1
-    alter vph1 dc = $&vsupply
-    alter vph1d dc = $&vsupply
+foreach state 1 2
+  if $state = 1
+    alter vph1 dc = $supply
+    alter vph1d dc = $supply
   else
     alter vph1 dc = 0
     alter vph1d dc = 0
-    alter vph2 dc = $&vsupply
-    alter vph2d dc = $&vsupply
+    alter vph2 dc = $supply
+    alter vph2d dc = $supply
   end
   ac dec 40 10 100e6
   let loopgain = -v(x) / v(fb)
@@ -71,9 +73,10 @@ while state <= 2
   meas ac phase_cross find phase at=crossover
   let margin = 180 + phase_cross
   let crossover_khz = crossover / 1e3
+  let gain_low = magnitude[0]
   echo "crossover_khz = $&crossover_khz"
+  echo "dc_gain = $&gain_low"
   echo "phase_margin_deg = $&margin"
-  let state = state + 1
 end
 .endc
 .end

@@ -70,17 +70,20 @@ Cw_sel4 sel4   0      10f
 .control
 save v(vdd_sw) v(en) v(clk_g) v(xdut.reset_b) v(ph1_l) v(ph1d_l) v(ph2_l) v(ph2d_l) v(fast_l)
 +    v(sel1) v(sel2) v(sel3) v(sel4)
-tran 0.1n 26.2u 0 10n
+
+* A print step of 20 ps also keeps the first step after each clock
+* breakpoint short. With 0.1 ns, ngspice stopped at some clock edges with
+* 'timestep too small' at the 1 kOhm clock node.
+tran 0.02n 26.2u 0 10n
 
 * thresholds and wake times
 let half = 0.5 * v(vdd_sw)[0]
-let floor = 0.1 * v(vdd_sw)[0]
+let tenth = 0.1 * v(vdd_sw)[0]
 meas tran on1 when v(en)=$&half rise=1
 meas tran off1 when v(en)=$&half fall=1
 meas tran on2 when v(en)=$&half rise=2
 meas tran wake1 when v(xdut.reset_b)=$&half rise=1
 meas tran wake2 when v(xdut.reset_b)=$&half rise=2
-let last = time[length(time) - 1]
 
 * Non-overlap runs from the last phase of one group below 10% of vdd to the
 * first of the other above it, so no switch of either group conducts. The
@@ -94,14 +97,14 @@ foreach wake 1 2
     let start = wake2
   end
   meas tran edge when v(clk_g)=$&half rise=4 td=$&start
-  meas tran fall1 when v(ph1_l)=$&floor fall=1 td=$&edge
-  meas tran fall1d when v(ph1d_l)=$&floor fall=1 td=$&edge
-  meas tran fall2 when v(ph2_l)=$&floor fall=1 td=$&edge
-  meas tran fall2d when v(ph2d_l)=$&floor fall=1 td=$&edge
-  meas tran rise1 when v(ph1_l)=$&floor rise=1 td=$&edge
-  meas tran rise1d when v(ph1d_l)=$&floor rise=1 td=$&edge
-  meas tran rise2 when v(ph2_l)=$&floor rise=1 td=$&edge
-  meas tran rise2d when v(ph2d_l)=$&floor rise=1 td=$&edge
+  meas tran fall1 when v(ph1_l)=$&tenth fall=1 td=$&edge
+  meas tran fall1d when v(ph1d_l)=$&tenth fall=1 td=$&edge
+  meas tran fall2 when v(ph2_l)=$&tenth fall=1 td=$&edge
+  meas tran fall2d when v(ph2d_l)=$&tenth fall=1 td=$&edge
+  meas tran rise1 when v(ph1_l)=$&tenth rise=1 td=$&edge
+  meas tran rise1d when v(ph1d_l)=$&tenth rise=1 td=$&edge
+  meas tran rise2 when v(ph2_l)=$&tenth rise=1 td=$&edge
+  meas tran rise2d when v(ph2d_l)=$&tenth rise=1 td=$&edge
   meas tran half1 when v(ph1_l)=$&half fall=1 td=$&edge
   meas tran half1d when v(ph1d_l)=$&half fall=1 td=$&edge
   meas tran half2 when v(ph2_l)=$&half fall=1 td=$&edge
@@ -139,6 +142,5 @@ echo "early_late_ns = $&early_late_ns"
 echo "fast_cycles = $&fast_cycles1"
 echo "fast_cycles = $&fast_cycles2"
 echo "pd_ok = $&pd_ok"
-echo "pd_peak_v = $&peak"
 .endc
 .end

@@ -46,7 +46,19 @@ c. Closing the fast-settle switches straight across the resistors made
 4. Timestep stall at power-on reset release
 -------------------------------------------
 
-The whole circuit with the phase logic stopped with "timestep too small"
-at 2.28 us in the output bench at typical, at the instant the power-on reset
-released the settle counter. The same deck ran through with the trapezoidal
-method. See the sign-off configuration's spice options.
+The whole circuit stopped with "timestep too small" at 2.28 us in the output
+bench at typical, the instant the power-on reset released the settle
+counter, and later at clock edges. ngspice named a diode of the analog pad
+cell or the node clk. Three causes were found and fixed.
+
+a. The pad cell ties its clamp gate resistors to the global node sub!,
+   which had no path to ground. The harness now ties sub! to ground.
+b. clk and pd were driven through 1 kOhm into bare gate inputs, a node with
+   a picosecond time constant. The top level now carries 20 fF of
+   estimated wire on each, as for its other long nets.
+c. The pad's large ESD diodes failed the current test of Newton's method at
+   the default abstol of 1 pA. The sign-off options set abstol to 10 pA,
+   a thousandth of the power-down limit, and the same deck then ran through.
+
+The power-on reset also received a feedback device (Xsnap), so its output
+makes one clean edge however slowly the rail rises.

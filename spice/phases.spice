@@ -10,12 +10,12 @@
 * ----------------------------------------------------------------------------
 * Non-overlap generator
 * ----------------------------------------------------------------------------
-* Each group starts when its clock level is present and the other late phase
-* has fallen. Two dlygate4sd3 cells give the late phase, and an AND of start
-* and late phase gives the early one. The early phase so falls one AND delay
-* after its clock edge and the late phase two delay cells later, and the
-* other group rises only two delay cells after that. One dlygate4sd3 in that
-* path leaves about 0.3 ns of non-overlap at fast_hot, below 0.5 ns.
+* Each group starts once its clock level is present and the other group's
+* late phase has fallen. Two dlygate4sd3 cells make the late phase, and the
+* early phase is the AND of start and late phase, so it falls one gate delay
+* after the clock edge and two delay cells ahead of the late phase. Note that
+* the late phase also rises one gate delay before the early one. A single
+* delay cell per group leaves only about 0.3 ns of non-overlap at fast_hot.
 
 xclk_inv   clk_b     clk_g                  vdd_sw vss sg13g2_inv_1
 xen_inv    en_n      en                     vdd_sw vss sg13g2_inv_1
