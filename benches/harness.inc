@@ -5,6 +5,7 @@
 
 * inputs through their source impedance
 Rdd     vdd_s  vdd    1
+Cdd     vdd    0      1n
 Vref    vref_s 0      {vref}
 Rref    vref_s vref   100
 Cref    vref   0      10p
@@ -32,7 +33,7 @@ Vl2     l2     0      {vload}
 Vl3     l3     0      {vload}
 Vl4     l4     0      {vload}
 
-* test pad
+* test pad, held at vload by the tester through 1 kOhm and 5 pF of board
 * The pad's clamps tie their gate resistors to the global substrate node,
 * which has no other path to ground.
 .global sub!
@@ -40,6 +41,7 @@ Rsub    sub!   0      1
 Xpad    0 vdd 0 iovdd padpin atest sg13g2_IOPadAnalog
 Viovdd  iovdd  0      {iovdd}
 Rtester padpin ptest  1k
+Cboard  padpin 0      5p
 Vtester ptest  0      {vload}
 
 * parameters read back by the control blocks

@@ -15,7 +15,7 @@ Vpd     pd_s   0      PWL(0 1.14 1u 1.14 1.001u 0)
 
 .control
 save i(vl1) i(vl2) i(vl3) i(vl4)
-tran 2n 60u
+tran 1n 60u 0 1n
 meas tran low1 avg i(vl1) from=25u to=30u
 meas tran high1 avg i(vl1) from=55u to=60u
 let change1 = 100 * abs(high1 / low1 - 1)

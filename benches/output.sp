@@ -19,7 +19,7 @@ Vcrep   crep   0      PWL(0 0 32u 0.5)
 
 .control
 save i(vdd) i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) p_vref p_fclk
-tran 2n 32u
+tran 1n 32u 0 1n
 let i1 = i(vl1)
 let i2 = i(vl2)
 let i3 = i(vl3)

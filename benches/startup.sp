@@ -14,8 +14,8 @@ Vpd     pd_s   0      0
 .include harness.inc
 
 .control
-save i(vl1) i(vl2) i(vl3) i(vl4) xdut.x xdut.gn
-tran 2n 60u
+save i(vl1) i(vl2) i(vl3) i(vl4) xdut.x xdut.gn xdut.fast p_fclk
+tran 1n 60u 0 1n
 let i1 = i(vl1)
 let i2 = i(vl2)
 let i3 = i(vl3)
@@ -24,6 +24,10 @@ meas tran x_max max xdut.x from=20u to=60u
 meas tran gn_max max xdut.gn from=20u to=60u
 echo "x_max_v = $&x_max"
 echo "gn_max_v = $&gn_max"
+meas tran fast_on when xdut.fast=0.6 rise=1 from=0
+meas tran fast_off when xdut.fast=0.6 fall=1 from=0
+let fast_us = (fast_off - fast_on) * 1e6
+echo "fast_us = $&fast_us"
 wrdata startup.txt i1 i2 i3 i4
 .endc
 .end

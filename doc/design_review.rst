@@ -126,10 +126,16 @@ below with the run that shows it.
      - A power-on reset in the sleep block senses vdd_sw and holds the
        counter in reset until the rail is up; the rail is discharged in
        power-down so the reset fires on every wake.
-     - phases bench, flip-flops forced to the end count before release
+     - phases bench (fast_count), flip-flops forced to the end count
+       before each release; wake bench (fast_us)
    * - 3
      - The output current depends on the clock duty cycle, which was not
        specified.
      - The accepted duty cycle at clk is 45 to 55%, and the output bench
        runs at both ends.
      - output bench at duty 0.45 and 0.55
+
+The power-on reset adds the port ready to the phases block, beyond the
+port list of the architecture's block table. A release flip-flop in phases
+takes the release on a falling clock edge, so a release close to a rising
+edge cannot lengthen or shorten the count.

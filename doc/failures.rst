@@ -46,19 +46,40 @@ c. Closing the fast-settle switches straight across the resistors made
 4. Timestep stall at power-on reset release
 -------------------------------------------
 
-The whole circuit stopped with "timestep too small" at 2.28 us in the output
-bench at typical, the instant the power-on reset released the settle
-counter, and later at clock edges. ngspice named a diode of the analog pad
-cell or the node clk. Three causes were found and fixed.
+The whole circuit stopped with "timestep too small" at the instant the
+power-on reset released the settle counter (2.28 us in the output bench at
+typical, 20.28 us in the wake bench), and in other runs at the first fast
+edge or at a clock edge. ngspice named a diode of the analog pad cell, or
+the nodes clk or vdd, whichever it tested first. Changing one option or one
+device moved the stall to another run rather than removing it. The runs
+that led to the fix were these.
 
 a. The pad cell ties its clamp gate resistors to the global node sub!,
    which had no path to ground. The harness now ties sub! to ground.
-b. clk and pd were driven through 1 kOhm into bare gate inputs, a node with
-   a picosecond time constant. The top level now carries 20 fF of
-   estimated wire on each, as for its other long nets.
-c. The pad's large ESD diodes failed the current test of Newton's method at
-   the default abstol of 1 pA. The sign-off options set abstol to 10 pA,
-   a thousandth of the power-down limit, and the same deck then ran through.
+b. clk and pd were driven through 1 kOhm into bare gate inputs. The top
+   level now carries 20 fF of estimated wire on each. The harness adds
+   1 nF of supply decoupling and 5 pF of board at the pad.
+c. With an ideal ready in place of the power-on reset, the same decks ran
+   through, so the reset's output buffer now runs from vdd instead of
+   vdd_sw and cannot see the load step of the logic it releases.
+d. What removed the stall in every deck tried was a shunt at every node:
+   1 fF (cshunt) or 10 TOhm (rshunt). The sign-off options carry the 1 fF,
+   which has no effect on any DC figure, with backward Euler integration
+   and an abstol of 10 pA.
 
-The power-on reset also received a feedback device (Xsnap), so its output
-makes one clean edge however slowly the rail rises.
+5. Power-down current at fast_hot
+---------------------------------
+
+The first powerdown run at fast_hot read 32.4 nA against the 10 nA limit.
+Splitting the supply per block gave enable 18.4 nA, startup 7.6 nA, core
+6.0 nA, mirror 0.36 nA and sleep 0.09 nA. Operating-point currents showed
+thin-oxide devices sitting across the full supply as the cause: the
+start-up's kick_b inverter (5.5 nA), its pull-down on d (4.1 nA, returned by
+the core's pull-up of d) and the core's fast inverter (0.5 nA). These are
+now thick-oxide devices.
+
+The three always-on kit cells of the enable block leak 4.4 to 5.8 nA each at
+fast_hot in a bench of their own (buf_1, inv_1, and2_1, inputs static), so
+they alone exceed the limit. The architecture's estimate took the Liberty
+figure of the slow 125 C corner. The row stays open until the always-on
+gates are built from thick-oxide devices.

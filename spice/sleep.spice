@@ -30,11 +30,14 @@ Xdly_p  slow   trip vdd_sw vdd_sw sg13_lv_pmos w=0.3u l=4u ng=1  ; slow rise, ne
 Xdly_n  slow   trip vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xcdly   slow   vss  cap_cmim w=20u l=20u                        ; 0.6 pF
 
-Xbuf1_p slow_b slow vdd_sw vdd_sw sg13_lv_pmos w=0.5u l=0.13u ng=1
+* The output buffer runs from vdd, so the load that the released logic puts
+* on vdd_sw cannot feed back into the edge of ready. Thick oxide keeps its
+* leakage low in power-down, when its input sits at 0 V.
+Xbuf1_p slow_b slow vdd    vdd  sg13_hv_pmos w=0.6u l=0.45u ng=1
 Xsnap   slow   slow_b vdd_sw vdd_sw sg13_lv_pmos w=0.3u l=0.13u ng=1 ; positive feedback, one clean edge on ready
-Xbuf1_n slow_b slow vss    vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xbuf2_p ready  slow_b vdd_sw vdd_sw sg13_lv_pmos w=0.5u l=0.13u ng=1
-Xbuf2_n ready  slow_b vss  vss  sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xbuf1_n slow_b slow vss    vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
+Xbuf2_p ready  slow_b vdd  vdd  sg13_hv_pmos w=0.6u l=0.45u ng=1
+Xbuf2_n ready  slow_b vss  vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
 
 * ------------------------------------------------------------------------------
 * Clamps

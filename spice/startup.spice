@@ -12,20 +12,22 @@ Xsink1  sense  en   s1   vss sg13_lv_nmos w=0.15u l=40u ng=1   ; four long devic
 Xsink2  s1     en   s2   vss sg13_lv_nmos w=0.15u l=40u ng=1
 Xsink3  s2     en   s3   vss sg13_lv_nmos w=0.15u l=40u ng=1
 Xsink4  s3     en   vss  vss sg13_lv_nmos w=0.15u l=40u ng=1
-Xhold   sense  en   vdd  vdd sg13_lv_pmos w=0.15u l=1u ng=1    ; sense high in power-down
+Xhold   sense  en   vdd  vdd sg13_hv_pmos w=0.3u l=1u ng=1     ; sense high in power-down
 
 * inverter
-Xinv_p  kick   sense vdd vdd sg13_lv_pmos w=0.15u l=2u ng=1
-Xinv_n  kick   sense vss vss sg13_lv_nmos w=0.15u l=2u ng=1
+* Every device that sits across the full supply in power-down is thick
+* oxide; thin-oxide ones of these sizes leak 1 to 5 nA each at fast_hot.
+Xinv_p  kick   sense vdd vdd sg13_hv_pmos w=0.3u l=2u ng=1
+Xinv_n  kick   sense vss vss sg13_hv_nmos w=0.3u l=2u ng=1
 
 * pull d down directly
 * Pulling d itself, rather than charging gn, brings Cd down without routing
 * its charge through the follower into Cx.
-Xpull   d      kick vss  vss sg13_lv_nmos w=0.3u l=2u ng=1    ; tens of uA, limited by L
+Xpull   d      kick vss  vss sg13_hv_nmos w=0.3u l=2u ng=1    ; tens of uA, limited by L
 
 * small kick into gn
 Xinj    gn     kick_b vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; about 0.5 uA, helps the OTA leave the rail
-Xkb_p   kick_b kick vdd  vdd sg13_lv_pmos w=0.15u l=0.5u ng=1
-Xkb_n   kick_b kick vss  vss sg13_lv_nmos w=0.15u l=0.5u ng=1
+Xkb_p   kick_b kick vdd  vdd sg13_hv_pmos w=0.3u l=0.5u ng=1
+Xkb_n   kick_b kick vss  vss sg13_hv_nmos w=0.3u l=0.5u ng=1
 
 .ends startup
