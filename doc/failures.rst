@@ -43,29 +43,29 @@ c. Closing the fast-settle switches straight across the resistors made
    resistor, so vbp follows the mean of d four times faster but still
    filtered.
 
-4. Timestep stall at power-on reset release
--------------------------------------------
+4. Timestep stall at fast edges
+-------------------------------
 
-The whole circuit stopped with "timestep too small" at the instant the
-power-on reset released the settle counter (2.28 us in the output bench at
-typical, 20.28 us in the wake bench), and in other runs at the first fast
-edge or at a clock edge. ngspice named a diode of the analog pad cell, or
-the nodes clk or vdd, whichever it tested first. Changing one option or one
-device moved the stall to another run rather than removing it. The runs
-that led to the fix were these.
+The whole circuit stopped with "timestep too small" at some edges of fast:
+at the release of the power-on reset while fast still followed it, and
+later at the first falling clock edge after release and at the end of the
+count. ngspice named a diode of the analog pad cell, or the nodes clk or
+vdd, whichever it tested first, and changing one option or one device only
+moved the stall to another deck. The cause was the pair of half-size
+charge dummies on each fast-settle switch, whose drain and source were the
+same node. The slow_cold output deck stopped at 4.50 us with them and ran
+through without them. The dummies are removed, and the complementary switch
+halves cancel most of their own charge. Two duty-cycle decks still stopped
+near the reset release under second-order gear, so the sign-off options
+keep backward Euler (gear of order 1), 1 fF at every node (cshunt) and an
+abstol of 10 pA, with which every deck that had stalled ran through.
 
-a. The pad cell ties its clamp gate resistors to the global node sub!,
-   which had no path to ground. The harness now ties sub! to ground.
-b. clk and pd were driven through 1 kOhm into bare gate inputs. The top
-   level now carries 20 fF of estimated wire on each. The harness adds
-   1 nF of supply decoupling and 5 pF of board at the pad.
-c. With an ideal ready in place of the power-on reset, the same decks ran
-   through, so the reset's output buffer now runs from vdd instead of
-   vdd_sw and cannot see the load step of the logic it releases.
-d. What removed the stall in every deck tried was a shunt at every node:
-   1 fF (cshunt) or 10 TOhm (rshunt). The sign-off options carry the 1 fF,
-   which has no effect on any DC figure, with backward Euler integration
-   and an abstol of 10 pA.
+On the way, these bench and netlist changes were made and kept because
+they are closer to the real part: the pad cell's global node sub! is tied
+to ground, clk and pd carry 20 fF of estimated wire, the harness adds 1 nF
+of supply decoupling and 5 pF of board at the pad, and the power-on reset's
+output buffer runs from vdd so the load step of the logic it releases
+cannot reach its edge.
 
 5. Power-down current at fast_hot
 ---------------------------------

@@ -260,8 +260,6 @@ BLOCKS = (
         Switch("Xfinv_n",       HV_N, "fast inverter",        "vdd"),
         Switch("Xf{k}_p",       LV_P, "fast-settle switch",   "vss",   node("d"), count=2),
         Switch("Xf{k}_n",       LV_N, "fast-settle switch",   "vdd",   node("d"), count=2),
-        Switch("Xf{k}d_p",      LV_P, "charge dummy",         None,    count=2),
-        Switch("Xf{k}d_n",      LV_N, "charge dummy",         None,    count=2),
         Switch("Xpd_d",         LV_P, "power-down of d",      "vss",   supply),
         Switch("Xpd_f1",        LV_P, "power-down of f1",     "vss",   supply),
         Switch("Xpd_vbp",       LV_P, "power-down of vbp",    "vss",   supply),

@@ -42,18 +42,16 @@ Xc2     vbp    vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF plus 1 pF o
 * fast-settle paths across the resistors
 * Each path is a quarter of its resistor, so vbp follows the mean of d four
 * times faster while fast is high but never takes a sample of its ripple.
-* Half-size dummies of opposite phase take back the switch charge.
+* The complementary switch halves cancel most of their own charge. No
+* shorted dummies are used, because the kit's device model with drain tied
+* to source stops the transient simulator at every fast edge.
 Xfinv_p fast_b fast vdd  vdd sg13_hv_pmos w=0.6u l=0.45u ng=1  ; thick oxide, off leakage in power-down
 Xfinv_n fast_b fast vss  vss sg13_hv_nmos w=0.3u l=0.45u ng=1
 Xf1_p   d      fast_b m1 vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; 18 kOhm at slow_cold, small against 77 kOhm
 Xf1_n   d      fast   m1 vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xf1d_p  m1     fast   m1 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xf1d_n  m1     fast_b m1 vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xrf1    m1     f1   vss rppd w=0.5u l=150u b=0                ; 77 kOhm
 Xf2_p   f1     fast_b m2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
 Xf2_n   f1     fast   m2 vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xf2d_p  m2     fast   m2 vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xf2d_n  m2     fast_b m2 vss sg13_lv_nmos w=1u l=0.13u ng=1
 Xrf2    m2     vbp  vss rppd w=0.5u l=150u b=0
 
 * power-down
