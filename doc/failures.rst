@@ -57,8 +57,10 @@ same node. The slow_cold output deck stopped at 4.50 us with them and ran
 through without them. The dummies are removed, and the complementary switch
 halves cancel most of their own charge. Two duty-cycle decks still stopped
 near the reset release under second-order gear, so the sign-off options
-keep backward Euler (gear of order 1), 1 fF at every node (cshunt) and an
-abstol of 10 pA, with which every deck that had stalled ran through.
+keep backward Euler (gear of order 1), 1 fF and 10 TOhm at every node
+(cshunt, rshunt) and an abstol of 10 pA. The slow_cold output deck still
+stopped at a rising clock edge with the capacitive shunt alone and ran
+through with both.
 
 On the way, these bench and netlist changes were made and kept because
 they are closer to the real part: the pad cell's global node sub! is tied
