@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * The including deck drives vdd_s and pd_s and sets .param duty.
 
-* inputs through their source impedance
+* inputs through their source impedance, with 200 fF of pin and pad
 Rdd     vdd_s  vdd    1
 Cdd     vdd    0      1n
 Vref    vref_s 0      {vref}
@@ -11,7 +11,9 @@ Rref    vref_s vref   100
 Cref    vref   0      10p
 Vclk    clk_s  0      PULSE(0 {vdd} 0 1n 1n {duty/fclk - 1n} {1/fclk})
 Rclk    clk_s  clk    1k
+Cclk    clk    0      200f
 Rpd     pd_s   pd     1k
+Cpd     pd     0      200f
 Vtest   test_en 0     0
 Vsel0   test_sel0 0   0
 Vsel1   test_sel1 0   0
