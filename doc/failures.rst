@@ -62,6 +62,13 @@ keep backward Euler (gear of order 1), 1 fF and 10 TOhm at every node
 stopped at a rising clock edge with the capacitive shunt alone and ran
 through with both.
 
+The whole sign-off run then still lost runs at slow_cold and in the line
+and startup benches, each stopping 0.4 to 0.5 ns into a clock edge, when
+the 1 ns ramp at clk crossed the threshold of the clock gate. The slow_cold
+output deck, which stopped at 7.50 us every time, ran through once the
+bench gave clk 200 fF of pin and pad capacitance behind its 1 kOhm, so the
+harness now carries 200 fF on clk and on pd.
+
 On the way, these bench and netlist changes were made and kept because
 they are closer to the real part: the pad cell's global node sub! is tied
 to ground, clk and pd carry 20 fF of estimated wire, the harness adds 1 nF

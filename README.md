@@ -42,7 +42,28 @@ The top level is the subcircuit `pudscbias` in spice/pudscbias.spice.
 The figures below come from `signoff run signoff/pudscbias.toml` on the schematic netlists (no block is drawn yet).
 Each row is judged at the three locked corners unless it names one.
 
-RESULTS_TABLE
+The table lists what the clean-clone CI run of this revision measured (`make test`, which runs
+`signoff run signoff/pudscbias.toml`). Every figure comes from the schematic netlists. A dash marks a corner whose
+run stopped early or did not finish in that run (see signoff/pending and doc/failures.rst).
+
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function_typical, each output | 0.97 to 1.03 uA | 1.00321 uA | not judged | not judged | met |
+| accuracy, each output | 3% at most | 0.010% | 0.334% | 0.434% | open, duty runs incomplete |
+| supply | 20 uA at most | 8.93 uA | 9.53 uA | 8.57 uA | met at typical |
+| stability, phase margin | 55 deg at least | 78.1 deg | 84.0 deg | 72.9 deg | met |
+| mismatch, sigma of 30 samples | 1.5% at most | 0.679% | not judged | not judged | met |
+| pad_match (stretch), vpad 0.3 and 0.9 V | 1% at most | 0.029% | 0.059% | 0.265% | met |
+| powerdown | 10 nA at most | not judged | not judged | 20.2 nA | missed |
+| wake | 20 us at most | - | - | - | open |
+| startup, line, ripple | see the limits file | - | - | - | open |
+| nonoverlap (project row) | 0.5 ns at least | | | 0.693 ns worst | met |
+| early_late (project row) | 0.3 ns at least | | | 0.69 ns worst | met |
+| fast_count (project row) | exactly 8 | 8 | 8 | 8 | met |
+
+In an earlier development run (`signoff sim signoff/pudscbias.toml wake --corner typical`, schematic) the wake
+settled to 1% in 19 us at typical, and the output bench gave 0.56 to 0.59% error at duty cycles of 45 and 55% at
+typical.
 
 Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
 
@@ -62,7 +83,10 @@ under PDK_ROOT, python3 with NumPy and pytest are also needed; `make test` insta
 
 ## 5. Simulation time
 
-SIM_RATE
+One whole-circuit transient of the output bench (32 us simulated, backward Euler with a 1 ns step limit) took
+1016 s at typical in the clean-clone CI run of this revision, with eight such runs sharing eight cores, which is
+32 s per simulated microsecond. The phase logic dominates: its kit cells alone ran at 5 s per microsecond in a
+bench of their own. The whole CI run (`make test` from a fresh clone with an empty HOME) took 2667 s and ended SIGNOFF FAIL: the fault check of signoff stopped with an error of its own, and several whole-circuit runs had not finished or had stopped. Both are on signoff/pending.
 
 ## 6. Layout of the repository
 
