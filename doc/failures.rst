@@ -51,7 +51,7 @@ at the release of the power-on reset while fast still followed it, and
 later at the first falling clock edge after release and at the end of the
 count. ngspice named a diode of the analog pad cell, or the nodes clk or
 vdd, whichever it tested first, and changing one option or one device only
-moved the stall to another deck. The cause was the pair of half-size
+moved the stall to another deck. One cause was the pair of half-size
 charge dummies on each fast-settle switch, whose drain and source were the
 same node. The slow_cold output deck stopped at 4.50 us with them and ran
 through without them. The dummies are removed, and the complementary switch
@@ -59,15 +59,17 @@ halves cancel most of their own charge. Two duty-cycle decks still stopped
 near the reset release under second-order gear, so the sign-off options
 keep backward Euler (gear of order 1), 1 fF and 10 TOhm at every node
 (cshunt, rshunt) and an abstol of 10 pA. The slow_cold output deck still
-stopped at a rising clock edge with the capacitive shunt alone and ran
-through with both.
+stopped at a rising clock edge with the capacitive shunt alone, and ran
+to 6.3 us with both before the test was cut.
 
 The whole sign-off run then still lost runs at slow_cold and in the line
 and startup benches, each stopping 0.4 to 0.5 ns into a clock edge, when
 the 1 ns ramp at clk crossed the threshold of the clock gate. The slow_cold
-output deck, which stopped at 7.50 us every time, ran through once the
-bench gave clk 200 fF of pin and pad capacitance behind its 1 kOhm, so the
-harness now carries 200 fF on clk and on pd.
+output deck, which stopped at 7.50 us every time, ran to 8 us (the length
+tried) once the bench gave clk 200 fF of pin and pad capacitance behind its
+1 kOhm, so the harness now carries 200 fF on clk and on pd. A whole
+sign-off run with it has not finished yet, so the stall is not known to be
+gone; the wake bench at fast_hot ran through with it.
 
 On the way, these bench and netlist changes were made and kept because
 they are closer to the real part: the pad cell's global node sub! is tied
