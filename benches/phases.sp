@@ -5,6 +5,7 @@ phases: non-overlap, early-to-late delay, settle count and power-down of the pha
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/phases.spice
+.include ../spice/enable.spice
 
 * ------------------------------------------------------------------------------
 * Stimulus
@@ -17,14 +18,16 @@ phases: non-overlap, early-to-late delay, settle count and power-down of the pha
 Vdd     vdd    0      {vdd}
 Vsw     vdd_sw 0      {vdd}
 
-* clock, gated by the same kit cell as in the enable block
+* clock and power-down through the enable block of the top level
 Vclk    clk_s  0      PULSE(0 {vdd} 0 1n 1n 499n 1u)
 Rclk    clk_s  clk    1k
-Xgate   clk_g  en     clk    vdd 0 sg13g2_and2_1
+Cclk    clk    0      200f
+Vpd     pd_s   0      PWL(0 {vdd}  1.7u {vdd}  1.701u 0  16.7u 0  16.701u {vdd}  19.7u {vdd}  19.701u 0)
+Rpd     pd_s   pd     1k
+Cpd     pd     0      200f
+Xenable vdd    0      clk    pd     en     en_b   clk_g  enable
 
 * wake control
-Ven     en_s   0      PWL(0 0  1.7u 0  1.701u {vdd}  12.7u {vdd}  12.701u 0  15.7u 0  15.701u {vdd})
-Ren     en_s   en     1k
 Vready  rdy_s  0      PWL(0 0  2.2u 0  2.201u {vdd})
 Rready  rdy_s  ready  1k
 
@@ -61,11 +64,11 @@ Cw_sel2 sel2   0      10f
 Cw_sel3 sel3   0      10f
 Cw_sel4 sel4   0      10f
 
-* The release flop and the counter start at the end count (run and q3 set,
+* The release flop and the counter start at the end count (run, q3 and q2 set,
 * fast low), so fast can only come back through the reset.
 .ic v(xdut.xrelease.net5)={vdd} v(xdut.xrelease.net6)=0
-.ic v(xdut.xbit0.net5)=0 v(xdut.xbit1.net5)=0 v(xdut.xbit2.net5)=0 v(xdut.xbit3.net5)={vdd}
-.ic v(xdut.xbit0.net6)={vdd} v(xdut.xbit1.net6)={vdd} v(xdut.xbit2.net6)={vdd} v(xdut.xbit3.net6)=0
+.ic v(xdut.xbit0.net5)=0 v(xdut.xbit1.net5)=0 v(xdut.xbit2.net5)={vdd} v(xdut.xbit3.net5)={vdd}
+.ic v(xdut.xbit0.net6)={vdd} v(xdut.xbit1.net6)={vdd} v(xdut.xbit2.net6)=0 v(xdut.xbit3.net6)=0
 
 .control
 save v(vdd_sw) v(en) v(clk_g) v(xdut.reset_b) v(ph1_l) v(ph1d_l) v(ph2_l) v(ph2d_l) v(fast_l)
@@ -74,7 +77,7 @@ save v(vdd_sw) v(en) v(clk_g) v(xdut.reset_b) v(ph1_l) v(ph1d_l) v(ph2_l) v(ph2d
 * A print step of 20 ps also keeps the first step after each clock
 * breakpoint short. With 0.1 ns, ngspice stopped at some clock edges with
 * 'timestep too small' at the 1 kOhm clock node.
-tran 0.02n 26.2u 0 10n
+tran 0.02n 34.2u 0 10n
 
 * thresholds and wake times
 let half = 0.5 * v(vdd_sw)[0]

@@ -68,8 +68,8 @@ fewer.
      - A thin-oxide header and a wrong leakage corner make power-down exceed
        10 nA.
      - risks powerdown
-     - Thick-oxide header with rail discharge, three always-on cells,
-       thick-oxide cascodes off in power-down.
+     - Thick-oxide header with rail discharge, always-on gates of
+       thick-oxide devices, thick-oxide cascodes off in power-down.
      - powerdown bench at fast_hot
    * - R8
      - The CI time rests on an unmeasured simulation rate.

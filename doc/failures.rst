@@ -92,5 +92,7 @@ now thick-oxide devices.
 The three always-on kit cells of the enable block leak 4.4 to 5.8 nA each at
 fast_hot in a bench of their own (buf_1, inv_1, and2_1, inputs static), so
 they alone exceed the limit. The architecture's estimate took the Liberty
-figure of the slow 125 C corner. The row stays open until the always-on
-gates are built from thick-oxide devices.
+figure of the slow 125 C corner. The enable block is now built from
+thick-oxide devices (a buffer, an inverter and a NAND with an inverter for
+the clock gate, same functions as the three cells), and the powerdown bench
+at fast_hot read 5.35 nA (``signoff sim`` of the powerdown bench, schematic).

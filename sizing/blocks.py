@@ -321,7 +321,9 @@ BLOCKS = (
         Switch("Xinv_n",        HV_N, "kick inverter",        "vdd"),
         Switch("Xkb_p",         HV_P, "kick_b inverter",      "vss",   supply),
         Switch("Xkb_n",         HV_N, "kick_b inverter",      "vdd"),
-    )),
+        Switch("Xeq_p",         LV_P, "vbp to d in start-up", "vss",   node("d")),
+        Switch("Xeq_n",         LV_N, "vbp to d in start-up", "vdd",   node("d")),
+    ), gates=(("Xeq_p", "Xeq_n"),)),
 )
 
 

@@ -4,11 +4,28 @@
 
 .subckt enable vdd vss clk pd en en_b clk_g
 
-xbuf       en_b      pd                     vdd vss sg13g2_buf_1
-xinv       en        pd                     vdd vss sg13g2_inv_1
+* Thick-oxide gates throughout. These three gates stay powered in power-down,
+* and the kit's thin-oxide cells of the same function leak 4 to 6 nA each
+* at fast_hot, which alone would use most of the power-down budget.
 
-* The clock goes to B, the NMOS next to vss, so with en low it toggles only a
-* node that has no path to vdd and the gated clock draws no supply charge.
-xgate      clk_g     en        clk          vdd vss sg13g2_and2_1
+* pd buffer to en_b
+Xb1_p   pd_b    pd     vdd  vdd  sg13_hv_pmos w=0.6u l=0.45u ng=1
+Xb1_n   pd_b    pd     vss  vss  sg13_hv_nmos w=0.3u l=0.45u ng=1
+Xb2_p   en_b    pd_b   vdd  vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 ; drives the header and every pd device
+Xb2_n   en_b    pd_b   vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
+
+* pd inverter to en
+Xi_p    en      pd     vdd  vdd  sg13_hv_pmos w=2u   l=0.45u ng=1
+Xi_n    en      pd     vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
+
+* clock gate
+* The clock drives the lower NMOS of the stack, so with en low it toggles
+* only a node that has no path to vdd and the gate draws no supply charge.
+Xg_pen  nand    en     vdd  vdd  sg13_hv_pmos w=1u   l=0.45u ng=1
+Xg_pck  nand    clk    vdd  vdd  sg13_hv_pmos w=1u   l=0.45u ng=1
+Xg_nen  nand    en     stk  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
+Xg_nck  stk     clk    vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
+Xo_p    clk_g   nand   vdd  vdd  sg13_hv_pmos w=2u   l=0.45u ng=1 ; a few ns edges into the phase logic
+Xo_n    clk_g   nand   vss  vss  sg13_hv_nmos w=1u   l=0.45u ng=1
 
 .ends enable

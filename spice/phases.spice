@@ -2,7 +2,7 @@
 * phases.spice   non-overlap phases, settle counter and test decode
 * ----------------------------------------------------------------------------
 * Hand-written from sg13g2_stdcell cells. The counter and the test decode
-* implement rtl/phases.sv with FAST_CYCLES = 8.
+* implement rtl/phases.sv with FAST_CYCLES = 12.
 
 .subckt phases vdd_sw vss clk_g en ready test_en test_sel0 test_sel1
 + ph1 ph1d ph2 ph2d fast sel1 sel2 sel3 sel4
@@ -35,9 +35,9 @@ xearly2    ph2       start2    ph2d         vdd_sw vss sg13g2_and2_1
 * ----------------------------------------------------------------------------
 * Settle counter
 * ----------------------------------------------------------------------------
-* Counts clk_g rising edges from 0 and stops at 8 (q3 set). Reset is held
-* while en or ready is low, so the count never starts from the state the
-* flip-flops powered up in.
+* Counts clk_g rising edges from 0 and stops at 12 (q3 and q2 set). Reset
+* is held while en or ready is low, so the count never starts from the
+* state the flip-flops powered up in.
 
 xreset     reset_b   en        ready        vdd_sw vss sg13g2_and2_1
 
@@ -45,7 +45,8 @@ xreset     reset_b   en        ready        vdd_sw vss sg13g2_and2_1
 * and a release just ahead of a rising edge could let that edge count or not.
 xrelease   run       clk_b     vdd_sw  reset_b  vdd_sw vss sg13g2_dfrbpq_1
 
-xnext0     d0        q0        q3           vdd_sw vss sg13g2_nor2_1
+xstop      stop      q3        q2           vdd_sw vss sg13g2_and2_1
+xnext0     d0        q0        stop         vdd_sw vss sg13g2_nor2_1
 xnext1     d1        q1        q0           vdd_sw vss sg13g2_xor2_1
 xcarry1    carry1    q1        q0           vdd_sw vss sg13g2_and2_1
 xnext2     d2        q2        carry1       vdd_sw vss sg13g2_xor2_1
@@ -56,8 +57,8 @@ xbit1      q1        clk_g     d1   run     vdd_sw vss sg13g2_dfrbpq_1
 xbit2      q2        clk_g     d2   run     vdd_sw vss sg13g2_dfrbpq_1
 xbit3      q3        clk_g     d3   run     vdd_sw vss sg13g2_dfrbpq_1
 
-* fast = run and not q3
-xfast      fast      q3        run          vdd_sw vss sg13g2_nor2b_1
+* fast = run and not stop
+xfast      fast      stop      run          vdd_sw vss sg13g2_nor2b_1
 
 * ----------------------------------------------------------------------------
 * Test decode

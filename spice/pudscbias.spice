@@ -12,7 +12,7 @@ Xphases  vdd_sw vss clk_g en ready test_en test_sel0 test_sel1 ph1 ph1d ph2 ph2d
 
 * reference core, the OTA input fb closes on x here
 Xcore    vdd vss vref ph1_c ph1d_c ph2_c ph2d_c en en_b fast_c x x gn d vcas vbp core
-Xstartup vdd vss d gn en en_b startup
+Xstartup vdd vss d gn vbp en en_b startup
 
 * distribution
 Xmirror  vdd vss vbp_m vcas_m en en_b sel1 sel2 sel3 sel4 iout1 iout2 iout3 iout4 atest mirror

@@ -2,7 +2,7 @@
 * startup.spice   start-up detector on the diode node
 * ------------------------------------------------------------------------------
 
-.subckt startup vdd vss d gn en en_b
+.subckt startup vdd vss d gn vbp en en_b
 
 * detector
 * The replica copies a quarter of the diode current against a fixed sink,
@@ -23,7 +23,13 @@ Xinv_n  kick   sense vss vss sg13_hv_nmos w=0.3u l=2u ng=1
 * pull d down directly
 * Pulling d itself, rather than charging gn, brings Cd down without routing
 * its charge through the follower into Cx.
-Xpull   d      kick vss  vss sg13_hv_nmos w=0.3u l=2u ng=1    ; tens of uA, limited by L
+Xpull   d      kick vss  vss sg13_hv_nmos w=2u l=0.45u ng=1   ; brings Cd down within 0.3 us at slow_cold
+
+* equalize vbp with d
+* The switch carries the filter capacitors down with d while the pull is on,
+* so vbp and the mirror's cascode bias do not wait for the RC sections.
+Xeq_p   d      kick_b vbp vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; as the fast-settle switches
+Xeq_n   d      kick   vbp vss sg13_lv_nmos w=2u l=0.13u ng=1
 
 * small kick into gn
 Xinj    gn     kick_b vdd vdd sg13_lv_pmos w=0.15u l=10u ng=1 ; about 0.5 uA, helps the OTA leave the rail
