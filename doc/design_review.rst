@@ -47,7 +47,7 @@ fewer.
    * - R4
      - Three filter poles cannot settle within the wake limit.
      - blocks wake
-     - The settle counter holds fast for 8 cycles and bypasses each RC
+     - The settle counter holds fast for 12 cycles and bypasses each RC
        resistor with a quarter of its value; rppd resistors.
      - wake bench, ripple_pct at fast_hot in the output bench
    * - R5
@@ -118,7 +118,8 @@ below with the run that shows it.
        9 us to reach the diode threshold and wake exceeds 20 us.
      - The startup pulls d itself towards vss until a quarter-size replica
        of the diode carries current, so the charge of Cd never passes
-       through x.
+       through x. A switch from d to vbp, on while the pull is on, brings
+       the filter capacitors down with it.
      - wake and startup benches
    * - 2
      - The settle counter's reset is released by en while vdd_sw still ramps,

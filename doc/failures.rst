@@ -96,3 +96,44 @@ figure of the slow 125 C corner. The enable block is now built from
 thick-oxide devices (a buffer, an inverter and a NAND with an inverter for
 the clock gate, same functions as the three cells), and the powerdown bench
 at fast_hot read 5.35 nA (``signoff sim`` of the powerdown bench, schematic).
+
+6. Wake at slow_cold after the start-up rework
+----------------------------------------------
+
+The clean-clone sign-off run with the direct pull of d read a wake of 22 us
+at slow_cold (18 us at fast_hot). The runs below used a shortened copy of
+the wake deck (power-down 3 us instead of 20 us, 25 or 35 us long, node
+voltages saved), on the schematic. The baseline copy gave the same
+settling curve as the sign-off run.
+
+The curve showed three causes. The pull-down of d (sg13_hv_nmos 0.3/2)
+carried only about 1 uA at slow_cold, so d took 3 us to reach the diode.
+While the loop was dead the switched capacitor kept taking 1 pC a cycle
+from x, which fell to -0.23 V, the OTA's input pair left saturation, and
+the follower later had to return that charge, an overshoot of 75%. Last,
+vbp reached d only through the RC sections, and the mirror's cascode bias
+(vcas_o sits near 0.47 V until the sink copy on vbp conducts) held the
+outputs at zero for another 2 us. After fast fell, the remaining error
+decayed with the Elmore time constant of the two sections, about 3 us,
+because vbp also carries 1.8 pF of mirror gates.
+
+These changes were tried, each at slow_cold first.
+
+a. Pull-down of 2/0.45: d reached the diode within 0.3 us and x fell only
+   to -0.15 V (kept).
+b. A transmission gate from d to vbp while the pull is on: vbp and vcas_o
+   follow d at once (kept).
+c. An injector into gn held on until a replica of the follower conducted.
+   With a quarter-size replica the threshold sat above the operating point
+   at fast_hot and the injector never let go. With a full-size replica it
+   held gn at its threshold for 5 us and x at -50 mV, and the wake did not
+   improve (dropped).
+d. An OTA mirror load at lower VGS, for input-pair headroom at negative x:
+   the DC loop gain fell from 349 to 154 at slow_cold and the wake did not
+   improve (dropped).
+e. Fast held for 12 cycles instead of 8, so the error left at the end of
+   fast is small before the full RC sections take over (kept).
+
+With a, b and e the shortened deck settled to 1% in 17 us at slow_cold.
+The sign-off run of this revision gives the figure at every corner (see
+the README's results).

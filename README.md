@@ -13,6 +13,11 @@ through an NMOS follower, whose current returns through a cascoded PMOS diode at
 ripple before the diode, two RC sections filter d to vbp, and a wide-swing cascoded mirror copies it to the four
 outputs and to the test pad.
 
+In power-down the enable block, built from thick-oxide gates for low leakage, stops the clock
+and turns every current off. On wake the startup pulls d, and through a switch vbp, down until a quarter-size
+replica of the diode conducts, and the phase logic holds fast for 12 clock cycles, which bypasses three quarters
+of each RC resistor while the loop settles.
+
 ```
  clk, pd ──► enable (always on) ──► sleep (header, clamps, power-on reset) ──► vdd_sw
                   │ en, clk_g                                                   │
