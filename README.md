@@ -44,33 +44,36 @@ The top level is the subcircuit `pudscbias` in spice/pudscbias.spice.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/pudscbias.toml` on the schematic netlists (no block is drawn yet).
-Each row is judged at the three locked corners unless it names one.
-
-The table lists what the clean-clone CI run of this revision measured (`make test`, which runs
-`signoff run signoff/pudscbias.toml`). Every figure comes from the schematic netlists. A dash marks a corner whose
-run stopped early or did not finish in that run (see signoff/pending and doc/failures.rst).
+The figures below come from `signoff run signoff/pudscbias.toml`, run by `make test` in a clean clone with an
+empty HOME (the CI run of this revision, 2026-12-24, verdict SIGNOFF OPEN). Every figure comes from the schematic
+netlists; no block is drawn or extracted yet. Each row is judged at the three locked corners unless it names one.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| function_typical, each output | 0.97 to 1.03 uA | 1.00321 uA | not judged | not judged | met |
-| accuracy, each output | 3% at most | 0.010% | 0.334% | 0.434% | open, duty runs incomplete |
-| supply | 20 uA at most | 8.93 uA | 9.53 uA | 8.57 uA | met at typical |
-| stability, phase margin | 55 deg at least | 78.1 deg | 84.0 deg | 72.9 deg | met |
+| function_typical, each output | 0.97 to 1.03 uA | 1.00266 uA | not judged | not judged | met |
+| accuracy, worst output against the corner's own Vref·fck·C | 3% at most | 0.045% | 0.139% | 0.460% | met |
+| accuracy_duty, clk duty 45% / 55% | 3% at most | 0.507% / 0.650% | 0.662% / 0.445% | 0.113% / 1.080% | met |
+| ripple, peak to peak over the mean | 2% at most | 0.527% | 0.495% | 0.631% | met |
+| supply | 20 uA at most | 8.94 uA | 9.52 uA | 8.64 uA | met (judged at typical) |
+| stability, phase margin, worse of the two phases | 55 deg at least | 78.0 deg | 84.0 deg | 72.9 deg | met |
 | mismatch, sigma of 30 samples | 1.5% at most | 0.679% | not judged | not judged | met |
-| pad_match (stretch), vpad 0.3 and 0.9 V | 1% at most | 0.029% | 0.059% | 0.265% | met |
-| powerdown | 10 nA at most | not judged | not judged | 20.2 nA | missed |
-| wake | 20 us at most | - | - | - | open |
-| startup, line, ripple | see the limits file | - | - | - | open |
-| nonoverlap (project row) | 0.5 ns at least | | | 0.693 ns worst | met |
-| early_late (project row) | 0.3 ns at least | | | 0.69 ns worst | met |
-| fast_count (project row) | exactly 8 | 8 | 8 | 8 | met |
+| pad_match (stretch), worse of vpad 0.3 and 0.9 V | 1% at most | 0.029% | 0.059% | 0.265% | met |
+| powerdown | 10 nA at most | not judged | not judged | 5.40 nA | met |
+| wake, pd falling to 1% | 20 us at most | 17 us | 17 us | 16 us | met |
+| startup, supply ramp to 1% | 50 us at most | 10 us | 12 us | 7 us | met |
+| line, 1.14 to 1.26 V | 1% at most | 0.0144% | 0.0262% | 0.0009% | met |
+| nonoverlap (project row) | 0.5 ns at least | 0.789 ns | 0.94 ns | 0.69 ns | met |
+| early_late (project row) | 0.3 ns at least | 0.768 ns | 0.90 ns | 0.695 ns | met |
+| fast_count (project row) | exactly 12 | 12 | 12 | 12 | met |
+| phases_powerdown (project row) | every phase, fast and select output below 0.1 V with en low | yes | yes | yes | met |
 
-In an earlier development run (`signoff sim signoff/pudscbias.toml wake --corner typical`, schematic) the wake
-settled to 1% in 19 us at typical, and the output bench gave 0.56 to 0.59% error at duty cycles of 45 and 55% at
-typical.
+The sign-off notes that the operating points of the output, line and wake benches converged only through
+ngspice's transient fallback. The output bench measures from 27 us, later than the 17 us that the wake row takes
+from a full power-down; nothing more about the starting state of those benches was checked.
 
-Rows not yet met and parts not yet built are listed in signoff/pending, which CI prints.
+The rows of the Python model, the Icarus logic bench, the OpenROAD flow of the phase logic and the own layout
+rules are not built yet. They and the other parts not yet built (drawn core, datasheet, further planted faults)
+are listed in signoff/pending, which CI prints.
 
 ## 4. Use
 
@@ -88,10 +91,11 @@ under PDK_ROOT, python3 with NumPy and pytest are also needed; `make test` insta
 
 ## 5. Simulation time
 
-One whole-circuit transient of the output bench (32 us simulated, backward Euler with a 1 ns step limit) took
-1016 s at typical in the clean-clone CI run of this revision, with eight such runs sharing eight cores, which is
-32 s per simulated microsecond. The phase logic dominates: its kit cells alone ran at 5 s per microsecond in a
-bench of their own. The whole CI run (`make test` from a fresh clone with an empty HOME) took 2667 s and ended SIGNOFF FAIL: the fault check of signoff stopped with an error of its own, and several whole-circuit runs had not finished or had stopped. Both are on signoff/pending.
+One whole-circuit transient of the output bench (32 us simulated, 1 ns step limit) took 984 s at typical in the
+clean-clone CI run of this revision, with eight such runs sharing eight cores: 31 s per simulated microsecond.
+The phase logic's kit cells take most of it. The whole CI run (`make test` from a fresh clone with an empty HOME,
+`.ci/run`) took 3812 s of wall time on eight cores and ended SIGNOFF OPEN: every transistor row is met on the
+schematic, and the rows and parts not built yet stand on signoff/pending.
 
 ## 6. Layout of the repository
 
