@@ -95,7 +95,8 @@ they alone exceed the limit. The architecture's estimate took the Liberty
 figure of the slow 125 C corner. The enable block is now built from
 thick-oxide devices (a buffer, an inverter and a NAND with an inverter for
 the clock gate, same functions as the three cells), and the powerdown bench
-at fast_hot read 5.35 nA (``signoff sim`` of the powerdown bench, schematic).
+at fast_hot read 5.35 nA (``signoff sim`` of the powerdown bench, schematic)
+and 5.40 nA in the clean-clone sign-off run of commit 1158b8d.
 
 6. Wake at slow_cold after the start-up rework
 ----------------------------------------------
@@ -135,5 +136,5 @@ e. Fast held for 12 cycles instead of 8, so the error left at the end of
    fast is small before the full RC sections take over (kept).
 
 With a, b and e the shortened deck settled to 1% in 17 us at slow_cold.
-The sign-off run of this revision gives the figure at every corner (see
-the README's results).
+The clean-clone sign-off run of commit 1158b8d (schematic) read 17, 17 and
+16 us at typical, slow_cold and fast_hot.

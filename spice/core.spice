@@ -8,14 +8,14 @@
 * The bottom-plate switches take the early phases, so the late top-plate
 * switches open onto a floating plate and their injection is not sampled.
 Xs_ref  vref_s ph1d top  vss sg13_lv_nmos w=2u   l=0.13u ng=1 ; vref overdrive is small at slow_cold
-Xs_top  top    ph2d vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1
+Xs_top  top    ph2d vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1   ; half of Xs_ref, its source sits at vss with full overdrive
 Xs_bot  bot    ph1  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; bottom plate near 0 V
-Xs_x    bot    ph2  x    vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+Xs_x    bot    ph2  x    vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; as Xs_bot, small charge injection into x
 Xcsw    top    bot  cap_cmim w=36.5u l=36.5u                  ; C = 2.0 pF drawn
 
 * virtual ground
 Xcx1    x      vss  cap_cmim w=70u l=70u                      ; Cx 14.7 pF in two plates
-Xcx2    x      vss  cap_cmim w=70u l=70u
+Xcx2    x      vss  cap_cmim w=70u l=70u                      ; second plate of Cx
 
 * amplifier and follower
 Xamp    vdd vss vss fb gn tail en_b ota
@@ -25,7 +25,7 @@ Xfollow d      gn   x    vss sg13_hv_nmos w=10u l=1u ng=2     ; thick oxide keep
 Xdiode  p      d    vdd  vdd sg13_lv_pmos w=8u l=5u ng=2      ; same device as the mirror sources
 Xdcas   d      vcas p    vdd sg13_hv_pmos w=16u l=1u ng=4     ; same device as the output cascodes
 Xcd1    d      vdd  cap_cmim w=68u l=68u                      ; Cd 13.9 pF, diode pole near 110 kHz
-Xcd2    d      vdd  cap_cmim w=68u l=68u
+Xcd2    d      vdd  cap_cmim w=68u l=68u                      ; second plate of Cd
 
 * OTA tail filter
 Xrt     d      tail vss rppd w=0.5u l=26u b=0                 ; 13.5 kOhm
@@ -36,7 +36,7 @@ Xct     tail   vdd  cap_cmim w=20u l=20u                      ; 0.6 pF, pole nea
 * d through 1/gm of the diode and slows its settling.
 Xr1     d      f1   vss rppd w=0.5u l=600u b=0                ; 306 kOhm
 Xc1     f1     vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF, pole near 260 kHz
-Xr2     f1     vbp  vss rppd w=0.5u l=600u b=0
+Xr2     f1     vbp  vss rppd w=0.5u l=600u b=0                ; 306 kOhm, as Xr1
 Xc2     vbp    vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF plus 1 pF of mirror gates
 
 * fast-settle paths across the resistors
@@ -46,26 +46,26 @@ Xc2     vbp    vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF plus 1 pF o
 * shorted dummies are used, because the kit's device model with drain tied
 * to source stops the transient simulator at every fast edge.
 Xfinv_p fast_b fast vdd  vdd sg13_hv_pmos w=0.6u l=0.45u ng=1  ; thick oxide, off leakage in power-down
-Xfinv_n fast_b fast vss  vss sg13_hv_nmos w=0.3u l=0.45u ng=1
+Xfinv_n fast_b fast vss  vss sg13_hv_nmos w=0.3u l=0.45u ng=1   ; half the PMOS width
 Xf1_p   d      fast_b m1 vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; 18 kOhm at slow_cold, small against 77 kOhm
-Xf1_n   d      fast   m1 vss sg13_lv_nmos w=2u l=0.13u ng=1
+Xf1_n   d      fast   m1 vss sg13_lv_nmos w=2u l=0.13u ng=1   ; same width as the PMOS half, so their charges cancel
 Xrf1    m1     f1   vss rppd w=0.5u l=150u b=0                ; 77 kOhm
-Xf2_p   f1     fast_b m2 vdd sg13_lv_pmos w=2u l=0.13u ng=1
-Xf2_n   f1     fast   m2 vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xrf2    m2     vbp  vss rppd w=0.5u l=150u b=0
+Xf2_p   f1     fast_b m2 vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; as Xf1_p
+Xf2_n   f1     fast   m2 vss sg13_lv_nmos w=2u l=0.13u ng=1   ; as Xf1_n
+Xrf2    m2     vbp  vss rppd w=0.5u l=150u b=0                ; 77 kOhm, a quarter of Xr2
 
 * power-down
-Xpd_d   d      en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-Xpd_f1  f1     en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-Xpd_vbp vbp    en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1
-Xpd_gn  gn     en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1
-Xpd_x   x      en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1
+Xpd_d   d      en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1   ; L above minimum for low leakage into d in operation
+Xpd_f1  f1     en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1   ; as Xpd_d
+Xpd_vbp vbp    en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1   ; as Xpd_d
+Xpd_gn  gn     en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1   ; as Xpd_d, holds gn at vss
+Xpd_x   x      en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1   ; as Xpd_d, holds x at vss
 
 * wire loads
-Rw_vref vref   vref_s 20
-Cw_vref vref_s vss  30f
-Cw_x    x      vss  20f
-Cw_gn   gn     vss  10f
-Cw_vbp  vbp    vss  50f
+Rw_vref vref   vref_s 20                                      ; estimated vref route
+Cw_vref vref_s vss  30f                                       ; estimated wire load
+Cw_x    x      vss  20f                                       ; estimated wire load
+Cw_gn   gn     vss  10f                                       ; estimated wire load
+Cw_vbp  vbp    vss  50f                                       ; estimated wire load, route to the mirror
 
 .ends core

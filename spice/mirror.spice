@@ -15,24 +15,24 @@
 * ----------------------------------------------------------------------------
 Xsrc1  src1 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2   $ 40 um2 at gm/ID 13.5, 0.7% sigma of (I1-I2)/I
 Xsrc2  src2 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2   $ same as the core's reference diode
-Xsrc3  src3 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2
-Xsrc4  src4 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2
+Xsrc3  src3 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2           $ as Xsrc1
+Xsrc4  src4 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2           $ as Xsrc1
 
 * ----------------------------------------------------------------------------
 * Output cascodes
 * ----------------------------------------------------------------------------
 Xcas1  iout1 gate_out1 src1 vdd sg13_hv_pmos w=16u l=1u ng=4   $ weak inversion, 0.1 V saturation
 Xcas2  iout2 gate_out2 src2 vdd sg13_hv_pmos w=16u l=1u ng=4   $ 4 um fingers as in the replica
-Xcas3  iout3 gate_out3 src3 vdd sg13_hv_pmos w=16u l=1u ng=4
-Xcas4  iout4 gate_out4 src4 vdd sg13_hv_pmos w=16u l=1u ng=4
+Xcas3  iout3 gate_out3 src3 vdd sg13_hv_pmos w=16u l=1u ng=4   $ as Xcas1
+Xcas4  iout4 gate_out4 src4 vdd sg13_hv_pmos w=16u l=1u ng=4   $ as Xcas1
 
 * ----------------------------------------------------------------------------
 * Test cascodes
 * ----------------------------------------------------------------------------
 Xtest1 atest gate_test1 src1 vdd sg13_hv_pmos w=32u l=1u ng=8   $ twice the output cascode, deeper weak inversion
 Xtest2 atest gate_test2 src2 vdd sg13_hv_pmos w=32u l=1u ng=8   $ so the pad can reach 0.9 V at 1.14 V
-Xtest3 atest gate_test3 src3 vdd sg13_hv_pmos w=32u l=1u ng=8
-Xtest4 atest gate_test4 src4 vdd sg13_hv_pmos w=32u l=1u ng=8
+Xtest3 atest gate_test3 src3 vdd sg13_hv_pmos w=32u l=1u ng=8   $ as Xtest1
+Xtest4 atest gate_test4 src4 vdd sg13_hv_pmos w=32u l=1u ng=8   $ as Xtest1
 
 * ----------------------------------------------------------------------------
 * Steering
@@ -97,14 +97,14 @@ Xsink_diode   sink sink vss vss              sg13_lv_nmos w=2u l=4u      $ weak 
 
 * sinks
 Xsink_vcas    vcas sink vss vss              sg13_lv_nmos w=2u l=4u      $ still saturated at vcas = 0.17 V (slow_cold)
-Xsink_out     vcas_o sink vss vss            sg13_lv_nmos w=2u l=4u
-Xsink_test    vcas_t sink vss vss            sg13_lv_nmos w=2u l=4u
+Xsink_out     vcas_o sink vss vss            sg13_lv_nmos w=2u l=4u   $ as Xsink_vcas
+Xsink_test    vcas_t sink vss vss            sg13_lv_nmos w=2u l=4u   $ as Xsink_vcas
 
 * stack
 Xstack_switch stack_top en_b vdd vdd         sg13_hv_pmos w=1u l=0.45u   $ 15 mV drop at slow_cold, part of the source VSD
 Xtriode1      stack vcas stack_top vdd       sg13_hv_pmos w=3u l=8u      $ three units for three replicas
 Xtriode2      stack vcas stack_top vdd       sg13_hv_pmos w=3u l=8u      $ sets VSD near 0.17 V at typical
-Xtriode3      stack vcas stack_top vdd       sg13_hv_pmos w=3u l=8u
+Xtriode3      stack vcas stack_top vdd       sg13_hv_pmos w=3u l=8u   $ as Xtriode1
 
 * replicas
 Xreplica_vcas vcas vcas stack vdd            sg13_hv_pmos w=4u l=1u      $ output cascode at a quarter
@@ -114,10 +114,10 @@ Xreplica_test vcas_t vcas_t stack vdd        sg13_hv_pmos w=8u l=1u ng=2 $ test 
 * ----------------------------------------------------------------------------
 * Power-down
 * ----------------------------------------------------------------------------
-Xoff_vcas  vcas en_b vss vss   sg13_hv_nmos w=0.3u l=2u
-Xoff_out   vcas_o en_b vss vss sg13_hv_nmos w=0.3u l=2u
-Xoff_test  vcas_t en_b vss vss sg13_hv_nmos w=0.3u l=2u
-Xoff_sink  sink en_b vss vss   sg13_hv_nmos w=0.3u l=2u
+Xoff_vcas  vcas en_b vss vss   sg13_hv_nmos w=0.3u l=2u       $ thick oxide, L = 2 um as in the steering, a few pA off
+Xoff_out   vcas_o en_b vss vss sg13_hv_nmos w=0.3u l=2u       $ as Xoff_vcas
+Xoff_test  vcas_t en_b vss vss sg13_hv_nmos w=0.3u l=2u       $ as Xoff_vcas
+Xoff_sink  sink en_b vss vss   sg13_hv_nmos w=0.3u l=2u       $ as Xoff_vcas
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -2,7 +2,9 @@
 * phases.spice   non-overlap phases, settle counter and test decode
 * ----------------------------------------------------------------------------
 * Hand-written from sg13g2_stdcell cells. The counter and the test decode
-* implement rtl/phases.sv with FAST_CYCLES = 12.
+* implement rtl/phases.sv with FAST_CYCLES = 12. Every cell is the kit's
+* drive-1 variant: each drives only a few gates and short local wires, and the
+* two delay cells per group set the non-overlap (see below).
 
 .subckt phases vdd_sw vss clk_g en ready test_en test_sel0 test_sel1
 + ph1 ph1d ph2 ph2d fast sel1 sel2 sel3 sel4
