@@ -138,3 +138,17 @@ e. Fast held for 12 cycles instead of 8, so the error left at the end of
 With a, b and e the shortened deck settled to 1% in 17 us at slow_cold.
 The clean-clone sign-off run of commit 1158b8d (schematic) read 17, 17 and
 16 us at typical, slow_cold and fast_hot.
+
+7. Planted fault patch no longer applied
+----------------------------------------
+
+The clean-clone CI run of commit c1d2c1f ended SIGNOFF FAIL: the patch of
+the planted fault mirror_source_length failed to apply. That commit had
+added a size comment to the line the patch changes, so the patch's context
+no longer matched spice/mirror.spice. The patch was made again from the
+current netlist. A run of `signoff run signoff/pudscbias.toml --only
+faults` then applied it and read function_typical at 1.24 uA on the patched
+copy (caught); in that run the unpatched copy, which ran every row, did not
+finish within the 60-minute time-out, so the run as a whole ended FAIL. The
+clean-clone CI run judges the fault in full. Any edit to a line that a
+planted fault changes, a comment included, now means making the patch again.

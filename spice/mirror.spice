@@ -15,8 +15,8 @@
 * ----------------------------------------------------------------------------
 Xsrc1  src1 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2   $ 40 um2 at gm/ID 13.5, 0.7% sigma of (I1-I2)/I
 Xsrc2  src2 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2   $ same as the core's reference diode
-Xsrc3  src3 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2           $ as Xsrc1
-Xsrc4  src4 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2           $ as Xsrc1
+Xsrc3  src3 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2   $ as Xsrc1
+Xsrc4  src4 vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2   $ as Xsrc1
 
 * ----------------------------------------------------------------------------
 * Output cascodes
