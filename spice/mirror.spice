@@ -43,44 +43,44 @@ Xtest4 atest gate_test4 src4 vdd sg13_hv_pmos w=32u l=1u ng=8   $ as Xtest1
 * leakage in power-down to a few pA each.
 
 * branch 1
-Xnor1_psel  nor_mid1 sel1 vdd vdd           sg13_hv_pmos w=0.3u l=2u
-Xnor1_pen   enable_out1 en_b nor_mid1 vdd   sg13_hv_pmos w=0.3u l=2u
-Xnor1_nsel  enable_out1 sel1 vss vss        sg13_hv_nmos w=0.3u l=2u
-Xnor1_nen   enable_out1 en_b vss vss        sg13_hv_nmos w=0.3u l=2u
-Xout1_pass  gate_out1 enable_out1 vcas_o vss sg13_hv_nmos w=0.3u l=2u
-Xout1_off   gate_out1 enable_out1 vdd vdd   sg13_hv_pmos w=0.3u l=2u
-Xtest1_pass gate_test1 sel1 vcas_t vss      sg13_hv_nmos w=0.3u l=2u
-Xtest1_off  gate_test1 sel1 vdd vdd         sg13_hv_pmos w=0.3u l=2u
+Xnor1_psel  nor_mid1 sel1 vdd vdd           sg13_hv_pmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor1_pen   enable_out1 en_b nor_mid1 vdd   sg13_hv_pmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor1_nsel  enable_out1 sel1 vss vss        sg13_hv_nmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor1_nen   enable_out1 en_b vss vss        sg13_hv_nmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xout1_pass  gate_out1 enable_out1 vcas_o vss sg13_hv_nmos w=0.3u l=2u   $ passes the cascode bias, no DC current; L = 2 um for pA leakage
+Xout1_off   gate_out1 enable_out1 vdd vdd   sg13_hv_pmos w=0.3u l=2u    $ holds the cascode gate at vdd, no DC current; L = 2 um for pA leakage
+Xtest1_pass gate_test1 sel1 vcas_t vss      sg13_hv_nmos w=0.3u l=2u    $ passes the cascode bias, no DC current; L = 2 um for pA leakage
+Xtest1_off  gate_test1 sel1 vdd vdd         sg13_hv_pmos w=0.3u l=2u    $ holds the cascode gate at vdd, no DC current; L = 2 um for pA leakage
 
 * branch 2
-Xnor2_psel  nor_mid2 sel2 vdd vdd           sg13_hv_pmos w=0.3u l=2u
-Xnor2_pen   enable_out2 en_b nor_mid2 vdd   sg13_hv_pmos w=0.3u l=2u
-Xnor2_nsel  enable_out2 sel2 vss vss        sg13_hv_nmos w=0.3u l=2u
-Xnor2_nen   enable_out2 en_b vss vss        sg13_hv_nmos w=0.3u l=2u
-Xout2_pass  gate_out2 enable_out2 vcas_o vss sg13_hv_nmos w=0.3u l=2u
-Xout2_off   gate_out2 enable_out2 vdd vdd   sg13_hv_pmos w=0.3u l=2u
-Xtest2_pass gate_test2 sel2 vcas_t vss      sg13_hv_nmos w=0.3u l=2u
-Xtest2_off  gate_test2 sel2 vdd vdd         sg13_hv_pmos w=0.3u l=2u
+Xnor2_psel  nor_mid2 sel2 vdd vdd           sg13_hv_pmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor2_pen   enable_out2 en_b nor_mid2 vdd   sg13_hv_pmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor2_nsel  enable_out2 sel2 vss vss        sg13_hv_nmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor2_nen   enable_out2 en_b vss vss        sg13_hv_nmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xout2_pass  gate_out2 enable_out2 vcas_o vss sg13_hv_nmos w=0.3u l=2u   $ passes the cascode bias, no DC current; L = 2 um for pA leakage
+Xout2_off   gate_out2 enable_out2 vdd vdd   sg13_hv_pmos w=0.3u l=2u    $ holds the cascode gate at vdd, no DC current; L = 2 um for pA leakage
+Xtest2_pass gate_test2 sel2 vcas_t vss      sg13_hv_nmos w=0.3u l=2u    $ passes the cascode bias, no DC current; L = 2 um for pA leakage
+Xtest2_off  gate_test2 sel2 vdd vdd         sg13_hv_pmos w=0.3u l=2u    $ holds the cascode gate at vdd, no DC current; L = 2 um for pA leakage
 
 * branch 3
-Xnor3_psel  nor_mid3 sel3 vdd vdd           sg13_hv_pmos w=0.3u l=2u
-Xnor3_pen   enable_out3 en_b nor_mid3 vdd   sg13_hv_pmos w=0.3u l=2u
-Xnor3_nsel  enable_out3 sel3 vss vss        sg13_hv_nmos w=0.3u l=2u
-Xnor3_nen   enable_out3 en_b vss vss        sg13_hv_nmos w=0.3u l=2u
-Xout3_pass  gate_out3 enable_out3 vcas_o vss sg13_hv_nmos w=0.3u l=2u
-Xout3_off   gate_out3 enable_out3 vdd vdd   sg13_hv_pmos w=0.3u l=2u
-Xtest3_pass gate_test3 sel3 vcas_t vss      sg13_hv_nmos w=0.3u l=2u
-Xtest3_off  gate_test3 sel3 vdd vdd         sg13_hv_pmos w=0.3u l=2u
+Xnor3_psel  nor_mid3 sel3 vdd vdd           sg13_hv_pmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor3_pen   enable_out3 en_b nor_mid3 vdd   sg13_hv_pmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor3_nsel  enable_out3 sel3 vss vss        sg13_hv_nmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor3_nen   enable_out3 en_b vss vss        sg13_hv_nmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xout3_pass  gate_out3 enable_out3 vcas_o vss sg13_hv_nmos w=0.3u l=2u   $ passes the cascode bias, no DC current; L = 2 um for pA leakage
+Xout3_off   gate_out3 enable_out3 vdd vdd   sg13_hv_pmos w=0.3u l=2u    $ holds the cascode gate at vdd, no DC current; L = 2 um for pA leakage
+Xtest3_pass gate_test3 sel3 vcas_t vss      sg13_hv_nmos w=0.3u l=2u    $ passes the cascode bias, no DC current; L = 2 um for pA leakage
+Xtest3_off  gate_test3 sel3 vdd vdd         sg13_hv_pmos w=0.3u l=2u    $ holds the cascode gate at vdd, no DC current; L = 2 um for pA leakage
 
 * branch 4
-Xnor4_psel  nor_mid4 sel4 vdd vdd           sg13_hv_pmos w=0.3u l=2u
-Xnor4_pen   enable_out4 en_b nor_mid4 vdd   sg13_hv_pmos w=0.3u l=2u
-Xnor4_nsel  enable_out4 sel4 vss vss        sg13_hv_nmos w=0.3u l=2u
-Xnor4_nen   enable_out4 en_b vss vss        sg13_hv_nmos w=0.3u l=2u
-Xout4_pass  gate_out4 enable_out4 vcas_o vss sg13_hv_nmos w=0.3u l=2u
-Xout4_off   gate_out4 enable_out4 vdd vdd   sg13_hv_pmos w=0.3u l=2u
-Xtest4_pass gate_test4 sel4 vcas_t vss      sg13_hv_nmos w=0.3u l=2u
-Xtest4_off  gate_test4 sel4 vdd vdd         sg13_hv_pmos w=0.3u l=2u
+Xnor4_psel  nor_mid4 sel4 vdd vdd           sg13_hv_pmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor4_pen   enable_out4 en_b nor_mid4 vdd   sg13_hv_pmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor4_nsel  enable_out4 sel4 vss vss        sg13_hv_nmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xnor4_nen   enable_out4 en_b vss vss        sg13_hv_nmos w=0.3u l=2u    $ NOR gate, minimum width: it drives two small gates; L = 2 um for pA leakage
+Xout4_pass  gate_out4 enable_out4 vcas_o vss sg13_hv_nmos w=0.3u l=2u   $ passes the cascode bias, no DC current; L = 2 um for pA leakage
+Xout4_off   gate_out4 enable_out4 vdd vdd   sg13_hv_pmos w=0.3u l=2u    $ holds the cascode gate at vdd, no DC current; L = 2 um for pA leakage
+Xtest4_pass gate_test4 sel4 vcas_t vss      sg13_hv_nmos w=0.3u l=2u    $ passes the cascode bias, no DC current; L = 2 um for pA leakage
+Xtest4_off  gate_test4 sel4 vdd vdd         sg13_hv_pmos w=0.3u l=2u    $ holds the cascode gate at vdd, no DC current; L = 2 um for pA leakage
 
 * ----------------------------------------------------------------------------
 * Cascode bias

@@ -20,21 +20,21 @@ Xmirror  vdd vss vbp_m vcas_m en en_b sel1 sel2 sel3 sel4 iout1 iout2 iout3 iout
 * wire loads
 * Phase lines run about 100 um from the logic to the switches, the bias lines
 * about 200 um to the mirror, clk and pd about 100 um from their pins.
-Cw_clk   clk    vss     20f
-Cw_pd    pd     vss     20f
-Rw_ph1   ph1    ph1_c   15
-Rw_ph1d  ph1d   ph1d_c  15
-Rw_ph2   ph2    ph2_c   15
-Rw_ph2d  ph2d   ph2d_c  15
-Rw_fast  fast   fast_c  15
-Cw_ph1   ph1_c  vss     15f
-Cw_ph1d  ph1d_c vss     15f
-Cw_ph2   ph2_c  vss     15f
-Cw_ph2d  ph2d_c vss     15f
-Cw_fast  fast_c vss     15f
-Rw_vbp   vbp    vbp_m   30
-Rw_vcas  vcas   vcas_m  30
-Cw_vbp   vbp_m  vss     30f
-Cw_vcas  vcas_m vss     30f
+Cw_clk   clk    vss     20f     ; 100 um from the clk pin
+Cw_pd    pd     vss     20f     ; 100 um from the pd pin
+Rw_ph1   ph1    ph1_c   15      ; 100 um phase line
+Rw_ph1d  ph1d   ph1d_c  15      ; 100 um phase line
+Rw_ph2   ph2    ph2_c   15      ; 100 um phase line
+Rw_ph2d  ph2d   ph2d_c  15      ; 100 um phase line
+Rw_fast  fast   fast_c  15      ; 100 um line, as the phases
+Cw_ph1   ph1_c  vss     15f     ; 100 um phase line
+Cw_ph1d  ph1d_c vss     15f     ; 100 um phase line
+Cw_ph2   ph2_c  vss     15f     ; 100 um phase line
+Cw_ph2d  ph2d_c vss     15f     ; 100 um phase line
+Cw_fast  fast_c vss     15f     ; 100 um line, as the phases
+Rw_vbp   vbp    vbp_m   30      ; 200 um bias line to the mirror
+Rw_vcas  vcas   vcas_m  30      ; 200 um bias line to the mirror
+Cw_vbp   vbp_m  vss     30f     ; 200 um bias line to the mirror
+Cw_vcas  vcas_m vss     30f     ; 200 um bias line to the mirror
 
 .ends pudscbias

@@ -45,8 +45,9 @@ The top level is the subcircuit `pudscbias` in spice/pudscbias.spice.
 ## 3. Results
 
 The figures below come from `signoff run signoff/pudscbias.toml`, run by `make test` in a clean clone with an
-empty HOME (the CI run of commit 1158b8d, 2026-12-24, verdict SIGNOFF OPEN; the commits after it change only
-comments and documents). Every figure comes from the schematic
+empty HOME (the CI run of commit 1158b8d, 2026-12-24, verdict SIGNOFF OPEN). The clean-clone CI run of commit
+556ca44, after a comment change to the netlists and a remade fault patch, read every figure below again, and the
+commits after that change only comments and documents. Every figure comes from the schematic
 netlists; no block is drawn or extracted yet. Each row is judged at the three locked corners unless it names one.
 
 | Row | Limit | typical | slow_cold | fast_hot | Status |
@@ -95,8 +96,8 @@ under PDK_ROOT, python3 with NumPy and pytest are also needed; `make test` insta
 One whole-circuit transient of the output bench (32 us simulated, 1 ns step limit) took 984 s at typical in the
 clean-clone CI run of commit 1158b8d, with eight such runs sharing eight cores: 31 s per simulated microsecond.
 The phase logic's kit cells take most of it. The whole CI run (`make test` from a fresh clone with an empty HOME,
-`.ci/run`) took 3812 s of wall time on eight cores and ended SIGNOFF OPEN: every transistor row is met on the
-schematic, and the rows and parts not built yet stand on signoff/pending.
+`.ci/run`) took 3812 s of wall time on eight cores (4296 s for commit 556ca44) and ended SIGNOFF OPEN: every
+transistor row is met on the schematic, and the rows and parts not built yet stand on signoff/pending.
 
 ## 6. Layout of the repository
 
