@@ -5,15 +5,24 @@
 PYTHON ?= python3
 TABLES := build/sizing
 
-.PHONY: setup run test tables sizing unit signoff clean
+.PHONY: setup run test tables sizing unit signoff crossings clean
 
 # Python packages the scripts and tests import
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy
 
 # whole circuit at typical, four output currents
+# signoff prints nothing until the transient ends, so the elapsed time is
+# printed every 30 s meanwhile.
 run:
-	signoff sim signoff/pudscbias.toml output --corner typical
+	mkdir -p build
+	@signoff sim signoff/pudscbias.toml output --corner typical --at duty=0.5 > build/run.log 2>&1 & \
+	pid=$$!; start=$$(date +%s); \
+	while kill -0 $$pid 2>/dev/null; do \
+	  sleep 30; kill -0 $$pid 2>/dev/null && \
+	  echo "output bench at typical, 30.5 us simulated, running for $$(( $$(date +%s) - start )) s"; \
+	done; \
+	wait $$pid; status=$$?; cat build/run.log; exit $$status
 
 # gm/ID and delay tables from the kit's models
 tables: setup
@@ -34,6 +43,29 @@ signoff:
 	@cat signoff/pending
 
 test: unit sizing signoff
+
+# shortest bench of each block at the crossings, and the whole circuit at
+# 0.5 and 2 MHz; outside CI, results in doc/crossings.rst
+CROSSINGS := ss_cold_low ff_hot_low ff_cold_high ss_bcs ff_wcs
+BLOCK_BENCHES := loop release ratio testpad phases
+CROSSING_LOGS := build/crossings
+
+crossings:
+	mkdir -p $(CROSSING_LOGS)
+	for corner in $(CROSSINGS); do \
+	  for bench in $(BLOCK_BENCHES); do \
+	    signoff sim benches/crossings.toml $$bench --corner $$corner \
+	      > $(CROSSING_LOGS)/$$bench.$$corner.log 2>&1 || true; \
+	    grep "^$$bench $$corner" $(CROSSING_LOGS)/$$bench.$$corner.log \
+	      || echo "$$bench $$corner: no figures, see $(CROSSING_LOGS)/$$bench.$$corner.log"; \
+	  done; \
+	done
+	for corner in typical ff_cold_high; do \
+	  signoff sim benches/crossings.toml output --corner $$corner --at fclk=5e5,2e6 \
+	    > $(CROSSING_LOGS)/output.$$corner.log 2>&1 || true; \
+	  grep "^output $$corner" $(CROSSING_LOGS)/output.$$corner.log \
+	    || echo "output $$corner: no figures, see $(CROSSING_LOGS)/output.$$corner.log"; \
+	done
 
 clean:
 	rm -rf build

@@ -13,6 +13,10 @@ import os
 import sys
 
 
+# A settled current further than this from Vref*fck*C fails its settling.
+SETTLE_LIMIT_PCT = 3.0
+
+
 class MeasureError(Exception):
     pass
 
@@ -103,6 +107,15 @@ def settle_time(time, value, start, period, tolerance=0.01, final_cycles=4):
     return (outside[-1] + 1) * period if outside else 0.0
 
 
+def final_error_pct(time, value, ideal, period, final_cycles=4):
+    """Average of the last whole cycles against the ideal current, in percent."""
+    start = time[-1] - final_cycles * period - 1e-12
+    if ideal <= 0:
+        raise MeasureError("ideal current not positive")
+    final = window_mean(time, value, start, start + final_cycles * period)
+    return 100.0 * (final / ideal - 1.0)
+
+
 def worst(values, key=abs):
     """The value with the largest key, first of equals."""
     if not values:
@@ -134,9 +147,19 @@ def post_output():
 
 
 def post_settle(name, release):
+    """The last column is Vref*fck*C of the replica capacitor, the others the
+    outputs. A record settled on a wrong current is no settling."""
     time, columns = read_wrdata(os.path.join(folder(), name + ".txt"))
+    if len(columns) < 2:
+        raise MeasureError("no ideal current column")
+    *outputs, ideal = columns
     period = 1.0 / parameter("fclk", 1e6)
-    times = [settle_time(time, current, release, period) for current in columns]
+    errors = [final_error_pct(time, current, ideal[-1], period) for current in outputs]
+    error = worst(errors)
+    print(f"final_error_pct = {abs(error):.4f}")
+    if abs(error) > SETTLE_LIMIT_PCT:
+        raise MeasureError(f"final current {error:+.2f}% from Vref*fck*C, settling not judged")
+    times = [settle_time(time, current, release, period) for current in outputs]
     print(f"settle_us = {worst(times) * 1e6:.3f}")
 
 

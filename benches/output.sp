@@ -1,36 +1,42 @@
 output: four output currents, error, ripple and supply current
 * ------------------------------------------------------------------------------
-* output.sp   whole circuit in normal operation
+* output.sp   whole circuit in normal operation, released at 0.5 us
 * ------------------------------------------------------------------------------
 
 .include ../spice/pudscbias.spice
 
 .param duty = 0.5
 
+* record of 30 us or 30 clock periods after release, the last 5 averaged
+.param tstop = {0.5u + max(30u, 30 / fclk)}
+.param tstart = {tstop - 5 / fclk}
+.csparam tstop = {tstop}
+.csparam tstart = {tstart}
+
 * supplies
 Vdd     vdd_s  0      {vdd}
-Vpd     pd_s   0      PWL(0 {vdd} 2u {vdd} 2.001u 0)
+Vpd     pd_s   0      PWL(0 {vdd} 0.5u {vdd} 0.501u 0)
 
 .include harness.inc
 
 * replica of the drawn capacitor, ramped to read its value
 Xcrep   crep   0      cap_cmim w=36.5u l=36.5u
-Vcrep   crep   0      PWL(0 0 32u 0.5)
+Vcrep   crep   0      PWL(0 0 {tstop} 0.5)
 
 .control
-save i(vdd) i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) p_vref p_fclk
-tran 1n 32u 0 1n
+save i(vdd) i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) xdut.xcore.bot p_vref p_fclk
+tran 1n $&tstop 0 5n
 let i1 = i(vl1)
 let i2 = i(vl2)
 let i3 = i(vl3)
 let i4 = i(vl4)
-meas tran cur1 avg i1 from=27u to=32u
-meas tran cur2 avg i2 from=27u to=32u
-meas tran cur3 avg i3 from=27u to=32u
-meas tran cur4 avg i4 from=27u to=32u
-meas tran idd avg i(vdd) from=27u to=32u
-meas tran icrep avg i(vcrep) from=27u to=32u
-let cdrawn = -icrep * 32e-6 / 0.5
+meas tran cur1 avg i1 from=$&tstart to=$&tstop
+meas tran cur2 avg i2 from=$&tstart to=$&tstop
+meas tran cur3 avg i3 from=$&tstart to=$&tstop
+meas tran cur4 avg i4 from=$&tstart to=$&tstop
+meas tran idd avg i(vdd) from=$&tstart to=$&tstop
+meas tran icrep avg i(vcrep) from=$&tstart to=$&tstop
+let cdrawn = -icrep * tstop / 0.5
 let ideal = v(p_vref)[0] * v(p_fclk)[0] * cdrawn
 let iout1_ua = cur1 * 1e6
 let iout2_ua = cur2 * 1e6
@@ -52,6 +58,10 @@ echo "error_pct = $&err2"
 echo "error_pct = $&err3"
 echo "error_pct = $&err4"
 echo "idd_ua = $&idd_ua"
+
+* bottom plate of the switched capacitor, never far below vss
+meas tran bot_min min xdut.xcore.bot from=$&tstart to=$&tstop
+echo "bot_min_v = $&bot_min"
 wrdata output.txt i1 i2 i3 i4
 .endc
 .end

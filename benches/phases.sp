@@ -1,48 +1,50 @@
-phases: non-overlap, early-to-late delay, settle count and power-down of the phase logic
+phases: non-overlap, closing order, settle count and power-down of the phase logic
 * ------------------------------------------------------------------------------
-* phases.sp   phase logic alone, two wakes from power-down
+* phases.sp   phase logic on its switched rail, two wakes
 * ------------------------------------------------------------------------------
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/phases.spice
 .include ../spice/enable.spice
+.include ../spice/sleep.spice
 
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* The first wake is released by ready, 0.5 us after en as the power-on reset
-* does, the second by en alone with ready held high. Every en edge falls in a
-* low clock phase, where the gated clock of the top level keeps it.
+* The deck starts awake with the counter at its end count. The first
+* power-down lasts 100 ns, too short for the rail to fall far, so the
+* flip-flops hold that count until en resets them and only that reset can
+* bring fast back. The second lets the rail collapse, so the flip-flops lose
+* their state and come up under the power-on reset, which releases that
+* wake. Every en edge falls in a low clock phase, where the gated clock of
+* the top level keeps it.
 
-* supplies
 Vdd     vdd    0      {vdd}
-Vsw     vdd_sw 0      {vdd}
 
 * clock and power-down through the enable block of the top level
 Vclk    clk_s  0      PULSE(0 {vdd} 0 1n 1n 499n 1u)
 Rclk    clk_s  clk    1k
 Cclk    clk    0      200f
-Vpd     pd_s   0      PWL(0 {vdd}  1.7u {vdd}  1.701u 0  16.7u 0  16.701u {vdd}  19.7u {vdd}  19.701u 0)
+Vpd     pd_s   0      PWL(0 0  0.55u 0  0.551u {vdd}  0.65u {vdd}  0.651u 0
++                         18.6u 0  18.601u {vdd}  19.6u {vdd}  19.601u 0)
 Rpd     pd_s   pd     1k
 Cpd     pd     0      200f
 Xenable vdd    0      clk    pd     en     en_b   clk_g  enable
 
-* wake control
-Vready  rdy_s  0      PWL(0 0  2.2u 0  2.201u {vdd})
-Rready  rdy_s  ready  1k
-
-* test select stepped through every code while en is low
+* test select stepped through every code in the short power-down
 Vtest   test_s 0      {vdd}
 Rtest   test_s test_en 1k
-Vsel0   sel0_s 0      PWL(0 0  0.3u 0  0.301u {vdd}  0.6u {vdd}  0.601u 0  0.9u 0  0.901u {vdd})
+Vsel0   sel0_s 0      PWL(0 0  0.61u 0  0.611u {vdd}  0.62u {vdd}  0.621u 0  0.63u 0  0.631u {vdd})
 Rsel0   sel0_s test_sel0 1k
-Vsel1   sel1_s 0      PWL(0 0  0.6u 0  0.601u {vdd})
+Vsel1   sel1_s 0      PWL(0 0  0.62u 0  0.621u {vdd})
 Rsel1   sel1_s test_sel1 1k
 
 * ------------------------------------------------------------------------------
 * Device under test and loads
 * ------------------------------------------------------------------------------
 
+Xsleep  vdd    0      en     en_b   vdd_sw ready
++       ph1    ph1d   ph2    ph2d   fast   sel1   sel2   sel3   sel4   sleep
 Xdut    vdd_sw 0 clk_g en ready test_en test_sel0 test_sel1
 +       ph1 ph1d ph2 ph2d fast sel1 sel2 sel3 sel4 phases
 
@@ -64,11 +66,24 @@ Cw_sel2 sel2   0      10f
 Cw_sel3 sel3   0      10f
 Cw_sel4 sel4   0      10f
 
-* The release flop and the counter start at the end count (run, q3 and q2 set,
-* fast low), so fast can only come back through the reset.
+* leakage stand-ins
+* 10 MOhm to vdd on every line takes the place of leakage and coupling into
+* a line that nothing drives. With the rail collapsed, an output left
+* floating rises well above 0.1 V within the power-down and fails pd_ok.
+Rp_ph1  ph1_l  vdd    10Meg
+Rp_ph1d ph1d_l vdd    10Meg
+Rp_ph2  ph2_l  vdd    10Meg
+Rp_ph2d ph2d_l vdd    10Meg
+Rp_fast fast_l vdd    10Meg
+Rp_sel1 sel1   vdd    10Meg
+Rp_sel2 sel2   vdd    10Meg
+Rp_sel3 sel3   vdd    10Meg
+Rp_sel4 sel4   vdd    10Meg
+
+* end count at the start (run and every bit set, fast low)
 .ic v(xdut.xrelease.net5)={vdd} v(xdut.xrelease.net6)=0
-.ic v(xdut.xbit0.net5)=0 v(xdut.xbit1.net5)=0 v(xdut.xbit2.net5)={vdd} v(xdut.xbit3.net5)={vdd}
-.ic v(xdut.xbit0.net6)={vdd} v(xdut.xbit1.net6)={vdd} v(xdut.xbit2.net6)=0 v(xdut.xbit3.net6)=0
+.ic v(xdut.xbit0.net5)={vdd} v(xdut.xbit1.net5)={vdd} v(xdut.xbit2.net5)={vdd} v(xdut.xbit3.net5)={vdd}
+.ic v(xdut.xbit0.net6)=0 v(xdut.xbit1.net6)=0 v(xdut.xbit2.net6)=0 v(xdut.xbit3.net6)=0
 
 .control
 save v(vdd_sw) v(en) v(clk_g) v(xdut.reset_b) v(ph1_l) v(ph1d_l) v(ph2_l) v(ph2d_l) v(fast_l)
@@ -76,23 +91,30 @@ save v(vdd_sw) v(en) v(clk_g) v(xdut.reset_b) v(ph1_l) v(ph1d_l) v(ph2_l) v(ph2d
 
 * A print step of 20 ps also keeps the first step after each clock
 * breakpoint short. With 0.1 ns, ngspice stopped at some clock edges with
-* 'timestep too small' at the 1 kOhm clock node.
-tran 0.02n 34.2u 0 10n
+* 'timestep too small' at the 1 kOhm clock node, and with a 10 ns step
+* limit it stopped at the release of the power-on reset.
+tran 0.02n 37.2u 0 5n
 
-* thresholds and wake times
+* thresholds, wake times and rail levels
 let half = 0.5 * v(vdd_sw)[0]
 let tenth = 0.1 * v(vdd_sw)[0]
-meas tran on1 when v(en)=$&half rise=1
 meas tran off1 when v(en)=$&half fall=1
+meas tran on1 when v(en)=$&half rise=1
+meas tran off2 when v(en)=$&half fall=2
 meas tran on2 when v(en)=$&half rise=2
 meas tran wake1 when v(xdut.reset_b)=$&half rise=1
 meas tran wake2 when v(xdut.reset_b)=$&half rise=2
+meas tran rail_short min v(vdd_sw) from=$&off1 to=$&on1
+let sleep_end = on2 - 0.1u
+meas tran rail_sleep max v(vdd_sw) from=$&sleep_end to=$&on2
+meas tran rail_release find v(vdd_sw) at=$&wake2
 
 * Non-overlap runs from the last phase of one group below 10% of vdd to the
 * first of the other above it, so no switch of either group conducts. The
-* early-to-late delay is taken at half supply.
+* early-to-late delays, on opening and on closing, are taken at half supply.
 let nonoverlap = 1
 let early_late = 1
+let close_order = 1
 foreach wake 1 2
   if $wake = 1
     let start = wake1
@@ -112,10 +134,15 @@ foreach wake 1 2
   meas tran half1d when v(ph1d_l)=$&half fall=1 td=$&edge
   meas tran half2 when v(ph2_l)=$&half fall=1 td=$&edge
   meas tran half2d when v(ph2d_l)=$&half fall=1 td=$&edge
+  meas tran close1 when v(ph1_l)=$&half rise=1 td=$&edge
+  meas tran close1d when v(ph1d_l)=$&half rise=1 td=$&edge
+  meas tran close2 when v(ph2_l)=$&half rise=1 td=$&edge
+  meas tran close2d when v(ph2d_l)=$&half rise=1 td=$&edge
   let gap_high = min(rise1, rise1d) - max(fall2, fall2d)
   let gap_low = min(rise2, rise2d) - max(fall1, fall1d)
   let nonoverlap = min(nonoverlap, min(gap_high, gap_low))
   let early_late = min(early_late, min(half1d - half1, half2d - half2))
+  let close_order = min(close_order, min(close1d - close1, close2d - close2))
 end
 
 * fast sampled just before each rising clk_g crossing
@@ -125,13 +152,13 @@ let fast_high = v(fast_l) gt half
 let rising = clock_high[1, count] * (1 - clock_high[0, count - 1])
 let counted = rising * fast_high[0, count - 1]
 let moment = time[1, count]
-let in_wake1 = (moment gt wake1) * (moment lt off1)
+let in_wake1 = (moment gt wake1) * (moment lt off2)
 let in_wake2 = moment gt wake2
 let fast_cycles1 = mean(counted * in_wake1) * count
 let fast_cycles2 = mean(counted * in_wake2) * count
 
 * every output while en is low, after 50 ns for the late phases to fall
-let asleep = (time lt on1) + (time gt off1 + 50n) * (time lt on2)
+let asleep = (time gt off1 + 50n) * (time lt on1) + (time gt off2 + 50n) * (time lt on2)
 let peak = 0
 foreach node ph1_l ph1d_l ph2_l ph2d_l fast_l sel1 sel2 sel3 sel4
   let peak = max(peak, vecmax(v($node) * asleep))
@@ -140,10 +167,17 @@ let pd_ok = peak lt 0.1
 
 let nonoverlap_ns = nonoverlap * 1e9
 let early_late_ns = early_late * 1e9
+let close_order_ns = close_order * 1e9
+let peak_mv = peak * 1e3
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "early_late_ns = $&early_late_ns"
+echo "close_order_ns = $&close_order_ns"
 echo "fast_cycles = $&fast_cycles1"
 echo "fast_cycles = $&fast_cycles2"
 echo "pd_ok = $&pd_ok"
+echo "pd_peak_mv = $&peak_mv"
+echo "rail_short_v = $&rail_short"
+echo "rail_sleep_v = $&rail_sleep"
+echo "rail_release_v = $&rail_release"
 .endc
 .end

@@ -15,7 +15,7 @@ Vpd     pd_s   0      PWL(0 0 5u 0 5.001u {vdd})
 
 .control
 save i(vdd)
-tran 1n 30u 0 1n
+tran 1n 30u 0 5n
 meas tran idd avg i(vdd) from=20u to=30u
 let idd_na = -idd * 1e9
 echo "idd_na = $&idd_na"

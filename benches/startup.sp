@@ -13,21 +13,32 @@ Vpd     pd_s   0      0
 
 .include harness.inc
 
+* replica of the drawn capacitor, ramped to read its value
+Xcrep   crep   0      cap_cmim w=36.5u l=36.5u
+Vcrep   crep   0      PWL(0 0 48u 0.5)
+
 .control
-save i(vl1) i(vl2) i(vl3) i(vl4) xdut.x xdut.gn xdut.fast p_fclk
-tran 1n 60u 0 1n
+save i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) xdut.x xdut.gn xdut.fast p_vref p_fclk
+tran 1n 48u 0 5n
 let i1 = i(vl1)
 let i2 = i(vl2)
 let i3 = i(vl3)
 let i4 = i(vl4)
-meas tran x_max max xdut.x from=20u to=60u
-meas tran gn_max max xdut.gn from=20u to=60u
+meas tran x_max max xdut.x from=20u to=48u
+meas tran x_min min xdut.x from=20u to=48u
+meas tran gn_max max xdut.gn from=20u to=48u
 echo "x_max_v = $&x_max"
+echo "x_min_v = $&x_min"
 echo "gn_max_v = $&gn_max"
 meas tran fast_on when xdut.fast=0.6 rise=1 from=0
 meas tran fast_off when xdut.fast=0.6 fall=1 from=0
 let fast_us = (fast_off - fast_on) * 1e6
 echo "fast_us = $&fast_us"
-wrdata startup.txt i1 i2 i3 i4
+
+meas tran icrep avg i(vcrep) from=0 to=48u
+let cdrawn = -icrep * 48e-6 / 0.5
+let ideal = v(p_vref)[0] * v(p_fclk)[0] * cdrawn
+let ideal_t = ideal + 0 * i1
+wrdata startup.txt i1 i2 i3 i4 ideal_t
 .endc
 .end

@@ -74,7 +74,7 @@ fewer.
    * - R8
      - The CI time rests on an unmeasured simulation rate.
      - risks CI time
-     - Few delay cells in the phase generator; the mismatch row is judged on
+     - Eight delay cells in the phase generator; the mismatch row is judged on
        the mirror alone; the rate of one whole-circuit run is measured.
      - README, simulation rate and CI wall time
    * - R9
@@ -94,8 +94,8 @@ scripts on the drawn devices (``python3 -m sizing.headroom``).
 
    * - Point
      - Result at slow_cold
-   * - PMOS input pair drain headroom at 0 V common mode (W/L 1/10, bulk at vdd)
-     - 129 mV above VDsat against 50 mV required
+   * - PMOS input pair drain headroom at 0 V common mode (W/L 7/10, bulk at vdd)
+     - 185 mV above VDsat against 50 mV required
    * - vref switch overdrive (W/L 2/0.13, 2.5 pF)
      - 6.0 kOhm, settles 3.25 times inside the 450 ns window
 
@@ -140,3 +140,93 @@ The power-on reset adds the port ready to the phases block, beyond the
 port list of the architecture's block table. A release flip-flop in phases
 takes the release on a falling clock edge, so a release close to a rising
 edge cannot lengthen or shorten the count.
+
+4. Review of the first cut
+--------------------------
+
+The netlists and benches of the first cut were read again, and the points
+that a number decides were run in small decks or single ``signoff sim``
+runs. The table lists each finding, its failing case and the fix now in the
+netlists. The covering rows run in ``signoff run signoff/pudscbias.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The start-up released once the diode carried about 0.5 uA (0.49 to
+       0.70 uA over the crossings), above the 0.45 uA of a 0.5 MHz clock. A
+       block-level wake deck at ff, -20 C, 1.26 V, bcs and 0.5 MHz locked at
+       1.355 uA against 0.452 uA.
+     - blocks the clock range of the model
+     - The start-up holds on only while an eighth-size replica of the
+       follower, source at vss, carries less than a 6 to 15 nA reference, a
+       condition that its pull on d cannot create. The pull on d is weak and
+       stops once the diode carries about 0.5 uA; an injector lifts gn off
+       vss while the follower is off. The same deck then read 0.4512 uA.
+     - release bench (startup_release) at every corner and at -20 and
+       85 C; whole circuit at 0.5 and 2 MHz in ``make crossings``
+   * - C2
+     - The wake and startup benches judged settling against their own final
+       value, so outputs stuck at 1.68 uA read settle_us = 0.
+     - blocks the meaning of wake and startup
+     - Both benches write Vref·fck·C of a replica capacitor beside the
+       outputs, the post-processing prints final_error_pct and refuses the
+       settle figure beyond 3%, and both print x_min_v.
+     - wake_final and startup_final at every corner; unit test of the stuck
+       case
+   * - C3
+     - The early phase was the AND of start and late phase, so ph2d closed
+       0.15 to 0.20 ns before ph2 and drove the floating bottom plate to
+       -0.47 V every cycle (0.32% of C·Vref from vss at fast_hot).
+     - risks accuracy, injects into the substrate
+     - The start gates drive ph1 and ph2, two delay cells make ph1d and
+       ph2d, and each start gate waits for the other group's late phase
+       through two more delay cells. Xs_x is as wide as Xs_top, because with
+       the order right the plate still dipped to -0.297 V at fast_hot.
+     - close_order, nonoverlap and early_late in the phases bench;
+       bottom_plate in the output bench
+   * - C4
+     - The phases rows ran on a source for vdd_sw and a PWL for ready, so
+       phases_powerdown passed with every clamp of the sleep block deleted.
+     - blocks the meaning of phases_powerdown and fast_count
+     - The phases bench runs the enable and sleep blocks with 10 MOhm
+       leakage stand-ins on every output line. With the clamps deleted
+       (scratch copy, fast_hot) pd_ok read 0 with a 283 mV peak. fast_us of
+       the wake and startup records is judged as a row.
+     - phases bench; wake_fast and startup_fast
+   * - C5
+     - On wake the outputs reached 2.4 uA, 140% above their final value.
+     - minor
+     - The weak pull on d no longer drags d and vbp below their final
+       values. peak_ratio is stated in the README's results.
+     - wake bench (peak_ratio)
+   * - C6
+     - Under the kit's mismatch models the OTA's input offset read 6.8 mV
+       sigma, 6.1 mV of it from the NMOS mirror load, so mean plus three
+       sigma of the output error reached 4.75%. Its systematic offset of
+       -1.7 mV was above the 0.2% budget line.
+     - risks accuracy on silicon
+     - Input pair 7/10 in moderate inversion, mirror 6/10, second stage
+       9/10 so b sits at a, 7.6 pF Miller capacitor with a 77 kOhm rppd
+       zero resistor, thick-oxide power-down of b. 1.21 mV sigma and under
+       0.1 mV of systematic offset in the offset bench.
+     - offset bench (accuracy_mismatch, 30 samples); loop bench
+   * - C7
+     - Thin-oxide power-down devices on d, f1 and vbp leaked 0.19 nA each
+       into the filter at fast_hot, 0.4% of output current in all.
+     - minor
+     - Thick-oxide devices.
+     - output bench at fast_hot
+   * - C8
+     - The planted mirror fault was caught only by function_typical, which
+       reran a 32 us whole-circuit transient in CI.
+     - risks CI time
+     - An operating point of the mirror on a copy of the cascoded diode,
+       fed through the filter resistors, judged on each output's ratio.
+     - ratio bench (mirror_ratio); the planted fault

@@ -152,3 +152,56 @@ copy (caught); in that run the unpatched copy, which ran every row, did not
 finish within the 60-minute time-out, so the run as a whole ended FAIL. The
 clean-clone CI run judges the fault in full. Any edit to a line that a
 planted fault changes, a comment included, now means making the patch again.
+
+8. Start-up held on at a 0.5 MHz clock
+--------------------------------------
+
+The start-up released once a quarter-size replica of the diode carried more
+than four long series sinks, about 0.5 uA of diode current (0.49 uA at
+typical, 0.70 uA at ff, -20 C, 1.26 V). At a 0.5 MHz clock the operating
+current is 0.45 to 0.55 uA, so the pull on d never let go. A block-level
+wake deck (enable, core, start-up and mirror, phases from sources with
+100 ps edges) at ff, -20 C, 1.26 V, bcs passives and 0.5 MHz read 1.355 uA
+against 0.452 uA. The first rework compared the follower's replica current
+with half the diode current. It still locked at 1.247 uA, because the
+pull itself raises the diode current and so holds its own release off. The
+start-up now releases once an eighth-size replica of the follower carries
+more than a fixed 6 to 15 nA, which the pull on d cannot create. The same
+deck then read 0.4512 uA against 0.4515 uA.
+
+9. Floating nodes in the start-up sink stack
+--------------------------------------------
+
+The four series sinks of the start-up had their gates on en, so in
+power-down their three inner nodes floated between off devices. On wake
+the gates coupled charge into them and one inner node reached 4.7 V on a
+1.2 V supply, after which the solver stopped with "timestep too small" (12
+us copy of the output bench, trapezoidal integration, 5 ns step limit). The
+stack's gates are now tied to vdd with one enable device at its foot, so
+every inner node stays tied to sense in power-down.
+
+10. Solver stops at the power-on reset with longer steps
+--------------------------------------------------------
+
+With second-order gear and a 5 ns step limit the whole circuit stopped
+0.3 us after wake at typical, where the power-on reset's positive feedback
+device (Xsnap, 0.3/0.13) flipped slow_b within picoseconds. A 0.15/2 device
+keeps the hysteresis and the clean edge on ready, and the same deck ran
+through. At slow_cold the deck still stopped at the release of ready with 2,
+3 and 5 ns limits, under trapezoidal integration and at reltol 3e-4, and ran
+with a 1 ns limit under second-order gear or with backward Euler at 5 ns.
+Second-order gear with a 1 ns limit took 132 to 138 s for 12 us against
+284 s for backward Euler at 5 ns and 335 s at 1 ns, with output currents
+equal within 0.01%, so the sign-off options now use it.
+
+11. Wake near its limit after the OTA was resized
+-------------------------------------------------
+
+The OTA was resized for a lower random offset (larger pair and mirror, 7.6
+pF Miller capacitor). In the block-level wake deck the wake then settled
+to 1% in 18, 19 and 18 us at typical, slow_cold and fast_hot, against 16 to
+17 us before. The time went into the tail after fast fell, where vbp still
+lagged d by about 1 mV and relaxed through the full RC sections. Holding
+fast for 15 cycles instead of 12 brought the same deck to 16 us at typical
+and slow_cold. The settle counter now stops at 15, the largest count of its
+four bits.

@@ -7,7 +7,7 @@
 // and must be kept out of synthesis and resizing.
 
 module phases #(
-    parameter int FAST_CYCLES = 12
+    parameter int FAST_CYCLES = 15
 ) (
     input  logic clk_g,
     input  logic en,

@@ -10,7 +10,7 @@
 Xs_ref  vref_s ph1d top  vss sg13_lv_nmos w=2u   l=0.13u ng=1 ; vref overdrive is small at slow_cold
 Xs_top  top    ph2d vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1   ; half of Xs_ref, its source sits at vss with full overdrive
 Xs_bot  bot    ph1  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; bottom plate near 0 V
-Xs_x    bot    ph2  x    vss sg13_lv_nmos w=0.5u l=0.13u ng=1   ; as Xs_bot, small charge injection into x
+Xs_x    bot    ph2  x    vss sg13_lv_nmos w=1u   l=0.13u ng=1   ; as wide as Xs_top, so the plate stays above -0.3 V while ph2d closes
 Xcsw    top    bot  cap_cmim w=36.5u l=36.5u                  ; C = 2.0 pF drawn
 
 * virtual ground
@@ -55,11 +55,11 @@ Xf2_n   f1     fast   m2 vss sg13_lv_nmos w=2u l=0.13u ng=1   ; as Xf1_n
 Xrf2    m2     vbp  vss rppd w=0.5u l=150u b=0                ; 77 kOhm, a quarter of Xr2
 
 * power-down
-Xpd_d   d      en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1   ; L above minimum for low leakage into d in operation
-Xpd_f1  f1     en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1   ; as Xpd_d
-Xpd_vbp vbp    en   vdd  vdd sg13_lv_pmos w=0.5u l=0.5u ng=1   ; as Xpd_d
-Xpd_gn  gn     en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1   ; as Xpd_d, holds gn at vss
-Xpd_x   x      en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1   ; as Xpd_d, holds x at vss
+Xpd_d   d      en   vdd  vdd sg13_hv_pmos w=0.3u l=0.45u ng=1  ; thick oxide, a thin one leaks 0.2 nA into the filter at fast_hot
+Xpd_f1  f1     en   vdd  vdd sg13_hv_pmos w=0.3u l=0.45u ng=1  ; as Xpd_d
+Xpd_vbp vbp    en   vdd  vdd sg13_hv_pmos w=0.3u l=0.45u ng=1  ; as Xpd_d
+Xpd_gn  gn     en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1   ; L above minimum for low leakage, holds gn at vss
+Xpd_x   x      en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1   ; as Xpd_gn, holds x at vss
 
 * wire loads
 Rw_vref vref   vref_s 20                                      ; estimated vref route

@@ -32,9 +32,11 @@ Xcdly   slow   vss  cap_cmim w=20u l=20u                        ; 0.6 pF
 
 * The output buffer runs from vdd, so the load that the released logic puts
 * on vdd_sw cannot feed back into the edge of ready. Thick oxide keeps its
-* leakage low in power-down, when its input sits at 0 V.
+* leakage low in power-down, when its input sits at 0 V. Xsnap is kept weak,
+* because a 0.3/0.13 snap flipped within picoseconds and stopped the
+* transient solver at every wake under 5 ns steps.
 Xbuf1_p slow_b slow vdd    vdd  sg13_hv_pmos w=0.6u l=0.45u ng=1   ; small thick-oxide inverter, minimum L
-Xsnap   slow   slow_b vdd_sw vdd_sw sg13_lv_pmos w=0.3u l=0.13u ng=1 ; positive feedback, one clean edge on ready
+Xsnap   slow   slow_b vdd_sw vdd_sw sg13_lv_pmos w=0.15u l=2u ng=1   ; weak positive feedback, one clean edge on ready
 Xbuf1_n slow_b slow vss    vss  sg13_hv_nmos w=0.3u l=0.45u ng=1   ; half the PMOS width
 Xbuf2_p ready  slow_b vdd  vdd  sg13_hv_pmos w=0.6u l=0.45u ng=1   ; as Xbuf1_p, drives only the reset of phases
 Xbuf2_n ready  slow_b vss  vss  sg13_hv_nmos w=0.3u l=0.45u ng=1   ; half the PMOS width

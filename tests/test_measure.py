@@ -84,6 +84,61 @@ def test_unsettled_record_fails():
         measure.settle_time(time, value, 0.0, PERIOD)
 
 
+# final current against Vref*fck*C
+
+def test_final_error_of_sawtooth():
+    time, value = sampled(lambda t: 1.02 * sawtooth(t), 8e-6)
+    error = measure.final_error_pct(time, value, 1.0, PERIOD)
+    assert error == pytest.approx(2.0, abs=0.1)
+
+
+def test_final_error_sign_follows_the_current():
+    time, value = sampled(lambda t: 0.97 * sawtooth(t), 8e-6)
+    assert measure.final_error_pct(time, value, 1.0, PERIOD) == pytest.approx(-3.0, abs=0.1)
+
+
+def write_settle_record(path, currents, ideal, stop=30e-6, step=5e-9):
+    """A wrdata file as the wake and startup benches write it: outputs, then
+    the ideal current."""
+    count = int(round(stop / step))
+    with open(path, "w") as handle:
+        for k in range(count + 1):
+            t = k * step
+            fields = []
+            for current in currents + [lambda t: ideal]:
+                fields += [f"{t:.9e}", f"{current(t):.9e}"]
+            handle.write(" ".join(fields) + "\n")
+
+
+def test_stuck_outputs_fail_the_settling(tmp_path, monkeypatch, capsys):
+    # every output locked at 1.68 uA from the start, ideal 1.0 uA
+    stuck = [lambda t: 1.68e-6] * 4
+    write_settle_record(tmp_path / "wake.txt", stuck, 1.0e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "wake", "2e-6"]) == 1
+    printed = capsys.readouterr().out
+    assert "final_error_pct = 68.0" in printed
+    assert "settle_us" not in printed
+
+
+def test_settled_outputs_print_both_figures(tmp_path, monkeypatch, capsys):
+    good = [lambda t: 1.0e-6 * settling(t)] * 3 + [lambda t: 1.01e-6 * settling(t)]
+    write_settle_record(tmp_path / "startup.txt", good, 1.0e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "startup", "2e-6"]) == 0
+    printed = capsys.readouterr().out
+    assert "final_error_pct = 1.0000" in printed
+    settle = float(printed.split("settle_us = ")[1].split()[0])
+    assert 4.0 <= settle <= 5.0
+
+
+def test_record_without_ideal_fails(tmp_path, monkeypatch):
+    path = tmp_path / "wake.txt"
+    path.write_text("0 1.0\n1e-9 1.0\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "wake", "0"]) == 1
+
+
 # worst of several
 
 def test_worst_in_both_orders():
