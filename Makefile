@@ -56,6 +56,8 @@ crossings:
 	  for bench in $(BLOCK_BENCHES); do \
 	    signoff sim benches/crossings.toml $$bench --corner $$corner \
 	      > $(CROSSING_LOGS)/$$bench.$$corner.log 2>&1 || true; \
+	    grep -h "^[a-z_0-9]* = " build/signoff/crossings.sim.$$bench/spec/$$bench/*/run.log \
+	      > $(CROSSING_LOGS)/$$bench.$$corner.figures 2>/dev/null; \
 	    grep "^$$bench $$corner" $(CROSSING_LOGS)/$$bench.$$corner.log \
 	      || echo "$$bench $$corner: no figures, see $(CROSSING_LOGS)/$$bench.$$corner.log"; \
 	  done; \
@@ -63,6 +65,9 @@ crossings:
 	for corner in typical ff_cold_high; do \
 	  signoff sim benches/crossings.toml output --corner $$corner --at fclk=5e5,2e6 \
 	    > $(CROSSING_LOGS)/output.$$corner.log 2>&1 || true; \
+	  for run in build/signoff/crossings.sim.output/spec/output/*/; do \
+	    grep -h "^[a-z_0-9]* = " $$run/run.log > $(CROSSING_LOGS)/output.$$(basename $$run).figures 2>/dev/null; \
+	  done; \
 	  grep "^output $$corner" $(CROSSING_LOGS)/output.$$corner.log \
 	    || echo "output $$corner: no figures, see $(CROSSING_LOGS)/output.$$corner.log"; \
 	done

@@ -187,12 +187,16 @@ With second-order gear and a 5 ns step limit the whole circuit stopped
 0.3 us after wake at typical, where the power-on reset's positive feedback
 device (Xsnap, 0.3/0.13) flipped slow_b within picoseconds. A 0.15/2 device
 keeps the hysteresis and the clean edge on ready, and the same deck ran
-through. At slow_cold the deck still stopped at the release of ready with 2,
-3 and 5 ns limits, under trapezoidal integration and at reltol 3e-4, and ran
-with a 1 ns limit under second-order gear or with backward Euler at 5 ns.
-Second-order gear with a 1 ns limit took 132 to 138 s for 12 us against
-284 s for backward Euler at 5 ns and 335 s at 1 ns, with output currents
-equal within 0.01%, so the sign-off options now use it.
+through. At slow_cold a 12 us copy of the output bench still stopped at the
+release of ready with 2, 3 and 5 ns limits, under trapezoidal integration
+and at reltol 3e-4. With a 1 ns limit it ran through (132 to 138 s for
+12 us, against 335 s under backward Euler), but the whole sign-off run with
+that setting lost five slow_cold runs and two phases runs, at the release
+of ready, when the start-up let go (node fsense) and at the end of the
+supply ramp. With trtol=1 the step control shortens the steps ahead of such
+an edge. The slow_cold wake and a 16 us output copy ran through at a 5 ns
+limit, and the next whole sign-off run ran every deck at every corner, so
+the options are now second-order gear, trtol=1 and a 5 ns limit.
 
 11. Wake near its limit after the OTA was resized
 -------------------------------------------------
@@ -203,5 +207,18 @@ to 1% in 18, 19 and 18 us at typical, slow_cold and fast_hot, against 16 to
 17 us before. The time went into the tail after fast fell, where vbp still
 lagged d by about 1 mV and relaxed through the full RC sections. Holding
 fast for 15 cycles instead of 12 brought the same deck to 16 us at typical
-and slow_cold. The settle counter now stops at 15, the largest count of its
-four bits.
+and slow_cold, and the settle counter now stops at 15, the largest count of
+its four bits. The whole circuit (sign-off run of commit bfb196d) still
+reads 18, 19 and 18 us, because there x falls to -0.16 to -0.20 V before
+the OTA has lifted gn, and the follower's repayment of that charge keeps
+the outputs 20 to 30% high through most of fast.
+
+12. Gate current of thin-oxide sinks in power-down
+--------------------------------------------------
+
+The first rework tied the gates of the start-up's four thin-oxide sinks to
+vdd. Their gate tunnelling current (about 80 nA in all at fast_hot) then
+flowed through the power-down clamp of sense, and the powerdown bench read
+98.4 nA against 10 nA. The sink is now one thick-oxide device with its gate
+on en, and an operating point of the whole circuit in power-down at
+fast_hot read 4.2 nA.

@@ -11,12 +11,14 @@ the block can be duty-cycled between frames.
 The switched capacitor takes C·(Vref + Vx) from the virtual ground x every cycle. A two-stage OTA holds x at 0 V
 through an NMOS follower, whose current returns through a cascoded PMOS diode at d. Cd on d absorbs the clock
 ripple before the diode, two RC sections filter d to vbp, and a wide-swing cascoded mirror copies it to the four
-outputs and to the test pad.
+outputs and to the test pad. The early phases ph1 and ph2 come straight from the start gates of the phase
+generator and the late phases ph1d and ph2d pass two delay cells, so the bottom plate is always switched first.
 
-In power-down the enable block, built from thick-oxide gates for low leakage, stops the clock
-and turns every current off. On wake the startup pulls d, and through a switch vbp, down until a quarter-size
-replica of the diode conducts, and the phase logic holds fast for 12 clock cycles, which bypasses three quarters
-of each RC resistor while the loop settles.
+In power-down the enable block, built from thick-oxide gates for low leakage, stops the clock and turns every
+current off. On wake the start-up pulls d, and through a switch vbp, towards the diode's operating point and lifts
+gn off vss. It stays on until an eighth-size replica of the follower carries current, a condition that its own
+pull on d cannot create, so it lets go at 0.03 to 0.08 uA of follower current at every corner. The phase logic
+holds fast for 15 clock cycles, which bypasses three quarters of each RC resistor while the loop settles.
 
 ```
  clk, pd ──► enable (always on) ──► sleep (header, clamps, power-on reset) ──► vdd_sw
@@ -24,8 +26,8 @@ of each RC resistor while the loop settles.
  test_en, test_sel ───────────────► phases (ph1 ph1d ph2 ph2d, fast, sel1..4) ◄─┘
                                          │
  vref ──► core: switched C ─► x ─► OTA ─► gn ─► follower ─► d (Cd) ─► RC ─► RC ─► vbp ──► mirror ──► iout1..4
-               ▲                                  │                               vcas ◄─┘      └──► atest
-               └── startup (senses d, pulls d down until current flows)
+               ▲                          ▲                 │                     vcas ◄─┘      └──► atest
+               └── startup (senses a follower replica, pulls d, lifts gn until the follower conducts)
 ```
 
 ## 2. Ports
@@ -44,34 +46,42 @@ The top level is the subcircuit `pudscbias` in spice/pudscbias.spice.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/pudscbias.toml`, run by `make test` in a clean clone with an
-empty HOME (the CI run of commit 1158b8d, 2026-12-24, verdict SIGNOFF OPEN). The clean-clone CI run of commit
-556ca44, after a comment change to the netlists and a remade fault patch, read every figure below again, and the
-commits after that change only comments and documents. Every figure comes from the schematic
-netlists; no block is drawn or extracted yet. Each row is judged at the three locked corners unless it names one.
+The figures below come from `signoff run signoff/pudscbias.toml` on the netlists and benches of commit bfb196d
+(2026-12-24, verdict SIGNOFF OPEN, every row met but those of parts not built yet). Every figure comes from the
+schematic netlists; no block is drawn or extracted yet. Each row is judged at the three locked corners unless it
+names one. The accuracy rows are held with nominal devices, as the specification asks; the row accuracy_mismatch
+shows what the OTA's offset and the diode against the source devices add under mismatch.
 
-| Row | Limit | typical | slow_cold | fast_hot | Status |
-|---|---|---|---|---|---|
-| function_typical, each output | 0.97 to 1.03 uA | 1.00266 uA | not judged | not judged | met |
-| accuracy, worst output against the corner's own Vref·fck·C | 3% at most | 0.045% | 0.139% | 0.460% | met |
-| accuracy_duty, clk duty 45% / 55% | 3% at most | 0.507% / 0.650% | 0.662% / 0.445% | 0.113% / 1.080% | met |
-| ripple, peak to peak over the mean | 2% at most | 0.527% | 0.495% | 0.631% | met |
-| supply | 20 uA at most | 8.94 uA | 9.52 uA | 8.64 uA | met (judged at typical) |
-| stability, phase margin, worse of the two phases | 55 deg at least | 78.0 deg | 84.0 deg | 72.9 deg | met |
-| mismatch, sigma of 30 samples | 1.5% at most | 0.679% | not judged | not judged | met |
-| pad_match (stretch), worse of vpad 0.3 and 0.9 V | 1% at most | 0.029% | 0.059% | 0.265% | met |
-| powerdown | 10 nA at most | not judged | not judged | 5.40 nA | met |
-| wake, pd falling to 1% | 20 us at most | 17 us | 17 us | 16 us | met |
-| startup, supply ramp to 1% | 50 us at most | 10 us | 12 us | 7 us | met |
-| line, 1.14 to 1.26 V | 1% at most | 0.0144% | 0.0262% | 0.0009% | met |
-| nonoverlap (project row) | 0.5 ns at least | 0.789 ns | 0.94 ns | 0.69 ns | met |
-| early_late (project row) | 0.3 ns at least | 0.768 ns | 0.90 ns | 0.695 ns | met |
-| fast_count (project row) | exactly 12 | 12 | 12 | 12 | met |
-| phases_powerdown (project row) | every phase, fast and select output below 0.1 V with en low | yes | yes | yes | met |
+| Row | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|
+| function_typical, each output | 0.97 to 1.03 uA | 1.00713 uA | not judged | not judged |
+| accuracy, worst output against the corner's own Vref·fck·C | 3% at most | 0.401% | 0.619% | 0.057% |
+| accuracy_duty, clk duty 45% / 55% | 3% at most | 0.945% / 0.204% | 1.128% / 0.040% | 0.623% / 0.559% |
+| ripple, peak to peak over the mean | 2% at most | 0.544% | 0.530% | 0.552% |
+| supply | 20 uA at most | 9.05 uA | not judged | not judged |
+| stability, phase margin, worse of the two phases | 55 deg at least | 79.7 deg | 87.3 deg | 72.1 deg |
+| mismatch, branch sigma of 30 samples | 1.5% at most | 0.679% | not judged | not judged |
+| accuracy_mismatch (project row), mean plus 3 sigma of 30 samples | 3% at most | 2.34% | not judged | not judged |
+| pad_match (stretch), worse of vpad 0.3 and 0.9 V | 1% at most | 0.029% | 0.059% | 0.265% |
+| powerdown | 10 nA at most | not judged | not judged | 4.79 nA |
+| wake, pd falling to 1% | 20 us at most | 18 us | 19 us | 18 us |
+| startup, end of the supply ramp to 1% | 50 us at most | 17 us | 19 us | 14 us |
+| line, 1.14 to 1.26 V | 1% at most | 0.134% | 0.231% | 0.096% |
+| wake_final, startup_final (project rows), settled current against Vref·fck·C | 3% at most | 0.43%, 0.38% | 0.67%, 0.65% | 0.08%, 0.03% |
+| wake_fast, startup_fast (project rows), fast after release | 14 to 15.5 us | 14.5 us | 14.5 us | 14.5 us |
+| startup_release (project row), at -20 / 85 C | 0.15 uA at most | 0.050 / 0.055 uA | 0.032 / 0.039 uA | 0.074 / 0.078 uA |
+| mirror_ratio (project row), each output against the diode | 0.3% at most | 0.088% | 0.050% | 0.179% |
+| bottom_plate (project row), lowest voltage | -0.3 V at least | -0.193 V | -0.188 V | -0.188 V |
+| nonoverlap (project row) | 0.5 ns at least | 0.848 ns | 1.035 ns | 0.740 ns |
+| early_late, close_order (project rows) | 0.3 ns at least | 0.929, 0.955 ns | 1.127, 1.162 ns | 0.820, 0.830 ns |
+| fast_count (project row), both wakes | exactly 15 | 15 | 15 | 15 |
+| phases_powerdown (project row) | every output below 0.1 V with en low | yes | yes | yes |
 
-The sign-off notes that the operating points of the output, line and wake benches converged only through
-ngspice's transient fallback. The output bench measures from 27 us, later than the 17 us that the wake row takes
-from a full power-down; nothing more about the starting state of those benches was checked.
+The wake bench also prints the highest output current over the final one (peak_ratio) and the lowest x. On wake
+the outputs reach 1.23, 1.28 and 1.21 times their final current at typical, slow_cold and fast_hot (2.4 times at
+typical before the start-up rework), and x falls to -0.16, -0.20 and -0.12 V before the OTA has lifted gn. Repaying
+that charge keeps the outputs 20 to 30% high through most of fast, so the wake has only 1 us of margin at slow_cold.
+The start-up from a supply ramp takes x to -0.23, -0.27 and -0.11 V.
 
 The rows of the Python model, the Icarus logic bench, the OpenROAD flow of the phase logic and the own layout
 rules are not built yet. They and the other parts not yet built (drawn core, datasheet, further planted faults)
@@ -83,21 +93,43 @@ Two commands do everything on a fresh machine, from the root of a clone:
 
 | Command | What it does |
 |---|---|
-| `make run` | simulates the whole circuit at the typical corner and prints the four output currents (iout_ua) |
+| `make run` | simulates the whole circuit at typical with a 50% clock and prints the four output currents (iout_ua), with the elapsed time every 30 s; it took 9 minutes |
 | `make test` | installs the Python packages, builds the gm/ID and delay tables, runs the unit tests and the sizing checks, runs `signoff run signoff/pudscbias.toml` and prints signoff/pending; .ci/run calls it |
+
+`make crossings` runs each block's shortest bench at the crossings of the specification's ranges and the whole
+circuit at 0.5 and 2 MHz. It is not part of CI, and its results are in doc/crossings.rst.
 
 The sign-off command `signoff` is a required tool. It is installed on the chip machines and is not part of this
 project. Its last line is the verdict, and only SIGNOFF PASS is signed off. While work is open the run ends
 SIGNOFF OPEN, with every open item on the pending list. ngspice with the kit's compiled models, the IHP SG13G2 kit
 under PDK_ROOT, python3 with NumPy and pytest are also needed; `make test` installs the Python packages.
 
-## 5. Simulation time
+## 5. Run budget
 
-One whole-circuit transient of the output bench (32 us simulated, 1 ns step limit) took 984 s at typical in the
-clean-clone CI run of commit 1158b8d, with eight such runs sharing eight cores: 31 s per simulated microsecond.
-The phase logic's kit cells take most of it. The whole CI run (`make test` from a fresh clone with an empty HOME,
-`.ci/run`) took 3812 s of wall time on eight cores (4296 s for commit 556ca44) and ended SIGNOFF OPEN: every
-transistor row is met on the schematic, and the rows and parts not built yet stand on signoff/pending.
+Every transient bench runs under second-order gear with trtol=1 and a 5 ns step limit (the reasons are in
+doc/failures.rst, note 10). The table lists each bench of the sign-off run, its record and its runs, with the time
+of each run in the sign-off run of commit bfb196d, where eight runs shared eight cores. The planted fault now
+reruns the ratio bench.
+
+| Bench | Record | Runs | Time of one run | CPU time |
+|---|---|---|---|---|
+| output | 0.5 us power-down, 30 us after release, last 5 cycles averaged | 3 corners, 3 clock duties | 458 to 585 s | 4,567 s |
+| line | 0.5 us power-down, 1.14 V to 28 us, 1.26 V from 29 us, 48 us | 3 | 809 to 886 s | 2,510 s |
+| startup | 20 us supply ramp, 28 us after it | 3 | 637 to 661 s | 1,943 s |
+| wake | 5 us power-down, 28 us after release | 3 | 453 to 585 s | 1,551 s |
+| phases | two wakes, 37.2 us of logic alone | 3 | 329 to 417 s | 1,103 s |
+| powerdown | 5 us running, 25 us in power-down | 1 | 248 s | 248 s |
+| release, ratio, loop, testpad | operating points and AC | 18 | 2 to 8 s | 56 s |
+| offset, mismatch | operating points under mismatch | 60 | about 1 s | 53 s |
+| fault mirror_source_length | ratio bench on the patched copy | 3 | about 1 s | 4 s |
+| sum | | | | 12,035 s |
+
+The same table for the first cut (clean-clone CI run of commit 2ec03e6, backward Euler with a 1 ns step limit)
+summed to about 23,400 CPU seconds, with line 1,714 to 1,813 s, startup 1,344 to 1,478 s, wake 1,313 to 1,429 s,
+output 801 to 1,078 s, powerdown 377 s and phases 346 to 370 s a run, and 802 s for the planted fault alone. That
+CI run took 4,042 s of wall time; the sign-off run of commit bfb196d took 1,680 s. One whole-circuit transient of
+the output bench took 518 s at typical in that run, 17 s per simulated microsecond with eight runs sharing the
+cores, against 31 s in the first cut.
 
 ## 6. Layout of the repository
 
@@ -105,8 +137,8 @@ transistor row is met on the schematic, and the rows and parts not built yet sta
 |---|---|
 | spice/ | one hand-written subcircuit per block and the top level |
 | rtl/ | the phase logic's counter and decode in SystemVerilog |
-| benches/ | ngspice benches, one per row, and their post-processing |
+| benches/ | ngspice benches, one per row, their post-processing, the shared bench list and the crossing corners |
 | sizing/ | gm/ID and delay tables built with ngspice, block sizing and the review checks |
 | signoff/ | sign-off configuration, the copied limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
-| doc/ | design review table and design failures |
+| doc/ | design review table, design failures and crossing runs |
