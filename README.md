@@ -47,7 +47,9 @@ The top level is the subcircuit `pudscbias` in spice/pudscbias.spice.
 ## 3. Results
 
 The figures below come from `signoff run signoff/pudscbias.toml` on the netlists and benches of commit bfb196d
-(2026-12-24, verdict SIGNOFF OPEN, every row met but those of parts not built yet). Every figure comes from the
+(2026-12-24, verdict SIGNOFF OPEN, every row met but those of parts not built yet). The clean-clone CI run of
+commit fa59f36 (`.ci/run` with an empty HOME), which added only documents and the Makefile's crossing target,
+read every figure equal. Every figure comes from the
 schematic netlists; no block is drawn or extracted yet. Each row is judged at the three locked corners unless it
 names one. The accuracy rows are held with nominal devices, as the specification asks; the row accuracy_mismatch
 shows what the OTA's offset and the diode against the source devices add under mismatch.
@@ -127,7 +129,8 @@ reruns the ratio bench.
 The same table for the first cut (clean-clone CI run of commit 2ec03e6, backward Euler with a 1 ns step limit)
 summed to about 23,400 CPU seconds, with line 1,714 to 1,813 s, startup 1,344 to 1,478 s, wake 1,313 to 1,429 s,
 output 801 to 1,078 s, powerdown 377 s and phases 346 to 370 s a run, and 802 s for the planted fault alone. That
-CI run took 4,042 s of wall time; the sign-off run of commit bfb196d took 1,680 s. One whole-circuit transient of
+CI run took 4,042 s of wall time; the sign-off run of commit bfb196d took 1,680 s, and the whole clean-clone CI run
+of commit fa59f36 took 1,893 s on eight cores. One whole-circuit transient of
 the output bench took 518 s at typical in that run, 17 s per simulated microsecond with eight runs sharing the
 cores, against 31 s in the first cut.
 
