@@ -167,7 +167,7 @@ netlists. The covering rows run in ``signoff run signoff/pudscbias.toml``.
      - The start-up holds on only while an eighth-size replica of the
        follower, source at vss, carries less than a 6 to 15 nA reference, a
        condition that its pull on d cannot create. The pull on d is weak and
-       stops once the diode carries about 0.5 uA; an injector lifts gn off
+       stops once the diode carries about 0.4 uA; an injector lifts gn off
        vss while the follower is off. The same deck then read 0.4512 uA.
      - release bench (startup_release) at every corner and at -20 and
        85 C; whole circuit at 0.5 and 2 MHz in ``make crossings``

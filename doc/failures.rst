@@ -222,3 +222,31 @@ flowed through the power-down clamp of sense, and the powerdown bench read
 98.4 nA against 10 nA. The sink is now one thick-oxide device with its gate
 on en, and an operating point of the whole circuit in power-down at
 fast_hot read 4.2 nA.
+
+13. OTA resize attempts that lost the loop
+------------------------------------------
+
+While the OTA was resized for offset (closed-loop operating points and the
+loop bench, schematic), a second stage with a large gate on b against a
+3.5 pF Miller capacitor was unstable. With the mirror and Xgain2 at
+L = 37 um the loop crossed unity gain several times and the phase margin
+fell to -115 deg at fast_hot, and a 11.5/32 second stage rang at about
+4 MHz in a small wake deck before it settled into a 4 us limit cycle.
+Keeping rhigh for the zero resistor with a 7.4 pF Miller capacitor cut the
+margin at fast_hot to 63 deg, because rhigh falls to 38 kOhm there while
+1/gm of the second stage rises to 88 kOhm. The mirror and Xgain2 now stay at
+L = 10 um with moderate gate area, and the zero resistor is rppd, which
+stays above 1/gm at every corner.
+
+14. Phases bench blind to missing clamps
+----------------------------------------
+
+Once the phases bench ran on the sleep block's rail, a scratch copy with
+every clamp deleted still read pd_ok = 1 (peak 21.7 mV, typical), because
+in simulation an undriven line simply stays at 0 V. The bench now puts
+10 MOhm from every output line to vdd as a stand-in for leakage into an
+undriven line. 100 MOhm left only 119.5 mV without clamps at fast_hot, too
+thin a margin; with 10 MOhm the clampless copy read a 283 mV peak and
+failed, and the real circuit reads 15 to 17 mV. The same bench stopped with
+"timestep too small" at the power-on reset's release under a 10 ns step
+limit (first cut's Xsnap), and runs with 5 ns.

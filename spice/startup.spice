@@ -11,7 +11,7 @@
 * that pulling d cannot create. The replica's source sits at vss, where x
 * averages, so its current never reaches x.
 
-Xfrep   fsense gn    vss  vss sg13_hv_nmos w=1.25u l=1u ng=1  ; an eighth of the follower, threshold near 0.1 uA
+Xfrep   fsense gn    vss  vss sg13_hv_nmos w=1.25u l=1u ng=1  ; an eighth of the follower, lets go at 0.03 to 0.08 uA
 Xwen    w0     en_b  vdd  vdd sg13_hv_pmos w=0.3u l=0.45u ng=1 ; reference off in power-down
 Xw1     w1     vss   w0   vdd sg13_hv_pmos w=0.3u l=40u ng=1  ; four long devices, 6 to 15 nA of reference
 Xw2     w2     vss   w1   vdd sg13_hv_pmos w=0.3u l=40u ng=1  ; as Xw1

@@ -83,7 +83,9 @@ The wake bench also prints the highest output current over the final one (peak_r
 the outputs reach 1.23, 1.28 and 1.21 times their final current at typical, slow_cold and fast_hot (2.4 times at
 typical before the start-up rework), and x falls to -0.16, -0.20 and -0.12 V before the OTA has lifted gn. Repaying
 that charge keeps the outputs 20 to 30% high through most of fast, so the wake has only 1 us of margin at slow_cold.
-The start-up from a supply ramp takes x to -0.23, -0.27 and -0.11 V.
+The start-up from a supply ramp takes x to -0.23, -0.27 and -0.11 V. The sign-off notes that the operating point of
+the powerdown bench converged only through ngspice's transient fallback. That bench starts running and measures
+from 15 us after pd rises, and its starting state was not checked further.
 
 The rows of the Python model, the Icarus logic bench, the OpenROAD flow of the phase logic and the own layout
 rules are not built yet. They and the other parts not yet built (drawn core, datasheet, further planted faults)
