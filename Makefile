@@ -5,16 +5,16 @@
 PYTHON ?= python3
 TABLES := build/sizing
 
-.PHONY: setup run test tables sizing unit signoff crossings clean
+.PHONY: setup run test tables sizing unit layout picture signoff crossings clean
 
 # Python packages the scripts and tests import
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy gdstk klayout
 
-# whole circuit at typical, four output currents
+# whole circuit at typical, four output currents, extracted core
 # signoff prints nothing until the transient ends, so the elapsed time is
 # printed every 30 s meanwhile.
-run:
+run: layout
 	mkdir -p build
 	@signoff sim signoff/pudscbias.toml output --corner typical --at duty=0.5 > build/run.log 2>&1 & \
 	pid=$$!; start=$$(date +%s); \
@@ -37,7 +37,24 @@ sizing: tables
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+# core layout: the kit's PCells inside KLayout, then placement and wiring
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: setup build/gds/core.gds
+
+# picture of the core for the documents, committed
+picture: layout
+	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -r layout/picture.py
+
+build/layout/devices.gds: layout/devices.py layout/core.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/devices.py
+
+build/gds/core.gds: build/layout/devices.gds layout/core.py
+	$(PYTHON) layout/core.py --devices build/layout/devices.gds --out $@
+
+signoff: layout
+	signoff run signoff/core.toml
 	signoff run signoff/pudscbias.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending
@@ -50,7 +67,7 @@ CROSSINGS := ss_cold_low ff_hot_low ff_cold_high ss_bcs ff_wcs
 BLOCK_BENCHES := loop release ratio testpad phases
 CROSSING_LOGS := build/crossings
 
-crossings:
+crossings: layout
 	mkdir -p $(CROSSING_LOGS)
 	for corner in $(CROSSINGS); do \
 	  for bench in $(BLOCK_BENCHES); do \

@@ -230,3 +230,18 @@ netlists. The covering rows run in ``signoff run signoff/pudscbias.toml``.
      - An operating point of the mirror on a copy of the cascoded diode,
        fed through the filter resistors, judged on each output's ratio.
      - ratio bench (mirror_ratio); the planted fault
+   * - C9
+     - With the filter left schematic, the extracted ripple row was judged
+       on schematic nodes. vbp carries about 3.7 pF behind 306 kOhm, and
+       1 fF from a phase line to vbp moves the outputs by 0.55% peak to
+       peak, so 2.5 fF of layout coupling would fail the 2% row unseen.
+     - risks ripple on silicon
+     - The whole core is drawn (layout/core.py), filter and power-down
+       devices included, and every bench simulates it extracted. Switched
+       lines and the filter nodes never share a band of tracks without a
+       vss track between them, the phase lines run only in the channel
+       above the switches, and the filter capacitors lie under vdd plates.
+       The extracted netlist holds no capacitance from a phase line to
+       vbp, f1 or tail, and 0.034 fF from fast_b to vbp.
+     - DRC, LVS and extraction in ``signoff run signoff/core.toml``; ripple,
+       accuracy and line on the extracted core

@@ -250,3 +250,49 @@ thin a margin; with 10 MOhm the clampless copy read a 283 mV peak and
 failed, and the real circuit reads 15 to 17 mV. The same bench stopped with
 "timestep too small" at the power-on reset's release under a 10 ns step
 limit (first cut's Xsnap), and runs with 5 ns.
+
+15. Switched lines beside the filter in the first core layout
+-------------------------------------------------------------
+
+The first drawing of the core gave every channel its tracks in the order
+the pins came, and put each spine at the mean x of its pins. The extracted
+netlist (``signoff extract signoff/core.toml core``) then held 11.3 fF from
+fast_b to vbp and 13.7 fF from fast_b to d, because their spines ran side by
+side over the whole height of the rows. fast_b falls by 1.2 V when fast
+ends, which would have stepped vbp by about 4 mV. Each band then held the
+switched lines first, then a vss track, then the quiet nets, and the spines
+of switched nets moved to the left edge of the block, which left 0.034 fF
+from fast_b to vbp.
+
+That order still put the switched lines of a channel's upper band next to
+the quiet nets of its lower band (1.5 fF from fast to f1, 1.75 fF to gn),
+and the Miller capacitor's bottom plate lay over the fast track (3.1 fF to
+cz). With the core drawn so, the wake bench at slow_cold read 20 us against
+the 20 us limit, one cycle longer than the schematic, because the output
+jumped by 0.4% when fast ended. The upper band now runs in the reverse
+order, so switched lines keep to the outer edges of every channel, and the
+Miller capacitor moved above the phase channel in place of half of Cx. fast
+then couples 0.022 fF to f1 and 0.19 fF to gn, and the same bench reads
+19 us, with the cycle after it 0.90% from the final current (0.96% on the
+schematic).
+
+16. Rule errors of the first core layout
+----------------------------------------
+
+The kit's DRC deck found four faults in the first drawing. The Metal1 pads
+of the gate contacts were 0.29 um square, 0.084 um2 against the 0.09 um2
+minimum (M1.d). The OTA pair row had its N-well ties only at the ends of
+65 um of PMOS (LU.a), so two more ties now sit in the row, one at the
+centre of the pair. The Metal2 pads over the contacts of minimum-length
+devices were 0.20 um apart (M2.b), and 0.31 um via pads on 0.30 um Metal3
+tracks left 0.19 um notches (M3.b). Via pads are now no wider than the wire
+that they sit on, and the Metal1 pads are 0.31 um square.
+
+17. Capacitor rows that overlapped
+----------------------------------
+
+When the filter and diode capacitors were moved over the device rows to
+halve the area (84,500 to 44,000 um2), the row above the phase channel was
+still placed from the height of the device rows alone. It overlapped the
+plates below it by 0.4 um and failed MIM.b, MIM.e and TM1.b. That row now
+starts 6 um above the highest plate below it.

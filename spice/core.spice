@@ -4,10 +4,13 @@
 
 .subckt core vdd vss vref ph1 ph1d ph2 ph2d en en_b fast x fb gn d vcas vbp
 
+* This block and the OTA are drawn in layout/core.py, and every bench
+* simulates them extracted, so no estimated wire loads are kept here.
+
 * switched capacitor
 * The bottom-plate switches take the early phases, so the late top-plate
 * switches open onto a floating plate and their injection is not sampled.
-Xs_ref  vref_s ph1d top  vss sg13_lv_nmos w=2u   l=0.13u ng=1 ; vref overdrive is small at slow_cold
+Xs_ref  vref   ph1d top  vss sg13_lv_nmos w=2u   l=0.13u ng=1 ; vref overdrive is small at slow_cold
 Xs_top  top    ph2d vss  vss sg13_lv_nmos w=1u   l=0.13u ng=1   ; half of Xs_ref, its source sits at vss with full overdrive
 Xs_bot  bot    ph1  vss  vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; bottom plate near 0 V
 Xs_x    bot    ph2  x    vss sg13_lv_nmos w=1u   l=0.13u ng=1   ; as wide as Xs_top, so the plate stays above -0.3 V while ph2d closes
@@ -60,12 +63,5 @@ Xpd_f1  f1     en   vdd  vdd sg13_hv_pmos w=0.3u l=0.45u ng=1  ; as Xpd_d
 Xpd_vbp vbp    en   vdd  vdd sg13_hv_pmos w=0.3u l=0.45u ng=1  ; as Xpd_d
 Xpd_gn  gn     en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1   ; L above minimum for low leakage, holds gn at vss
 Xpd_x   x      en_b vss  vss sg13_lv_nmos w=0.5u l=0.5u ng=1   ; as Xpd_gn, holds x at vss
-
-* wire loads
-Rw_vref vref   vref_s 20                                      ; estimated vref route
-Cw_vref vref_s vss  30f                                       ; estimated wire load
-Cw_x    x      vss  20f                                       ; estimated wire load
-Cw_gn   gn     vss  10f                                       ; estimated wire load
-Cw_vbp  vbp    vss  50f                                       ; estimated wire load, route to the mirror
 
 .ends core

@@ -12,6 +12,7 @@ Xload2  out  tail vdd vdd sg13_lv_pmos w=8u l=5u ng=2     ; diode copy, 1 uA
 * The pair runs near gm/ID 12 with its bulk at vdd. Its gm divides the
 * threshold mismatch of the mirror at the input, and moderate inversion
 * lowers VDsat as much as VSG, so the drain headroom at 0 V common mode holds.
+* The pair and the mirror load are drawn as two halves each, common centroid.
 Xin_n   a    inn  s   vdd sg13_lv_pmos w=7u l=10u ng=1    ; 70 um2 for matching, 0.5 uA
 Xin_p   b    inp  s   vdd sg13_lv_pmos w=7u l=10u ng=1    ; as Xin_n
 

@@ -20,6 +20,9 @@ gn off vss. It stays on until an eighth-size replica of the follower carries cur
 pull on d cannot create, so it lets go at 0.03 to 0.08 uA of follower current at every corner. The phase logic
 holds fast for 15 clock cycles, which bypasses three quarters of each RC resistor while the loop settles.
 
+The reference core, from the phase switches to the filtered vbp and including the OTA, is drawn (section 4), and
+every whole-circuit bench simulates it as extracted from that layout, with the other blocks as schematic.
+
 ```
  clk, pd ──► enable (always on) ──► sleep (header, clamps, power-on reset) ──► vdd_sw
                   │ en, clk_g                                                   │
@@ -91,24 +94,64 @@ The rows of the Python model, the Icarus logic bench, the OpenROAD flow of the p
 rules are not built yet. They and the other parts not yet built (drawn core, datasheet, further planted faults)
 are listed in signoff/pending, which CI prints.
 
-## 4. Use
+## 4. Layout of the core
+
+The core is drawn by layout/core.py from the kit's PCells, which layout/devices.py writes inside KLayout, and
+`make layout` builds build/gds/core.gds. The picture is made by `make picture`.
+
+![Layout of the reference core](doc/core_layout.png)
+
+Six device rows lie at the bottom, from the rppd resistors up through the thick-oxide PMOS, the OTA's PMOS, its
+NMOS mirror and second stage, and the thick-oxide follower to the phase switches. Each row brings its sources and
+drains to the channel on one side and its gates to the channel on the other. In a channel every net has one Metal3
+track and each pin drops to it on Metal2, and Metal4 spines join the channels and land on the capacitor plates.
+The OTA's input pair and its mirror load are each drawn as two halves in the order ABBA, with a substrate or
+N-well tie at the centre and a dummy at each end. The follower and the switches sit in the two top rows, just below
+Cx and the switched capacitor, and the extracted wiring capacitance of x, top and bot is 67, 15 and 23 fF.
+
+The phase lines run only in the channel above the switches. In every channel the switched lines keep to the outer
+edges, next to the device rows, with a vss track between them and the quiet nets in the middle, so no phase line,
+fast or fast_b lies beside d, f1, vbp or tail. The diode, filter and tail capacitors and one half of Cx lie over
+the device rows, with their bottom plates (Metal5) at vdd or vss. The switched capacitor, the other half of Cx and
+the Miller capacitor lie above the phase channel, so no switched line runs under a plate of the switched capacitor
+or under cz. The extracted netlist holds no capacitance from a phase line to vbp, f1 or tail, 0.034 fF from fast_b
+to vbp and 0.022 fF from fast to f1.
+
+`signoff run signoff/core.toml` checks the drawn block, and the table gives its figures.
+
+| Check | Result |
+|---|---|
+| KLayout DRC of the kit | no error |
+| netgen LVS against spice/core.spice and spice/ota.spice | matched |
+| area | 44,291 um2 (193 by 229 um) |
+| extracted wiring capacitance | 1,327 fF |
+| core_balance, a copy of one mirror source against Vref·fck·C, extracted core with the switched capacitor as its mean resistor | -0.14 to -0.20% (1% at most) |
+| latchup_rule, N+ outside a well beyond 20 um of a substrate tie (layout/rules.py) | 0 |
+| wide_space_rule, spaces beside wide Metal1 to TopMetal2 lines (layout/rules.py) | 0 |
+
+The two rule rows run in the sign-off configuration on the same GDS. Moving the substrate tie from the middle of
+the mirror row to its end (the planted fault tie_out_of_reach) leaves parts of four mirror devices beyond 20 um,
+and latchup_rule reads 4.
+
+## 5. Use
 
 Two commands do everything on a fresh machine, from the root of a clone:
 
 | Command | What it does |
 |---|---|
 | `make run` | simulates the whole circuit at typical with a 50% clock and prints the four output currents (iout_ua), with the elapsed time every 30 s; it took 9 minutes |
-| `make test` | installs the Python packages, builds the gm/ID and delay tables, runs the unit tests and the sizing checks, runs `signoff run signoff/pudscbias.toml` and prints signoff/pending; .ci/run calls it |
+| `make test` | installs the Python packages, builds the gm/ID and delay tables, runs the unit tests and the sizing checks, draws the core, runs `signoff run` on signoff/core.toml and on signoff/pudscbias.toml, and prints signoff/pending; .ci/run calls it |
 
-`make crossings` runs each block's shortest bench at the crossings of the specification's ranges and the whole
+`make layout` draws the core alone and `make picture` redraws its picture. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and the whole
 circuit at 0.5 and 2 MHz. It is not part of CI, and its results are in doc/crossings.rst.
 
 The sign-off command `signoff` is a required tool. It is installed on the chip machines and is not part of this
 project. Its last line is the verdict, and only SIGNOFF PASS is signed off. While work is open the run ends
 SIGNOFF OPEN, with every open item on the pending list. ngspice with the kit's compiled models, the IHP SG13G2 kit
-under PDK_ROOT, python3 with NumPy and pytest are also needed; `make test` installs the Python packages.
+under PDK_ROOT, KLayout, Magic and Netgen, and python3 with NumPy, pytest, gdstk and the klayout package are also
+needed; `make test` installs the Python packages.
 
-## 5. Run budget
+## 6. Run budget
 
 Every transient bench runs under second-order gear with trtol=1 and a 5 ns step limit (the reasons are in
 doc/failures.rst, note 10). The table lists each bench of the sign-off run, its record and its runs, with the time
@@ -136,14 +179,15 @@ of commit fa59f36 took 1,893 s on eight cores. One whole-circuit transient of
 the output bench took 518 s at typical in that run, 17 s per simulated microsecond with eight runs sharing the
 cores, against 31 s in the first cut.
 
-## 6. Layout of the repository
+## 7. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one hand-written subcircuit per block and the top level |
+| layout/ | placement and wiring of the core, its PCell list, its picture and the own layout rules |
 | rtl/ | the phase logic's counter and decode in SystemVerilog |
 | benches/ | ngspice benches, one per row, their post-processing, the shared bench list and the crossing corners |
 | sizing/ | gm/ID and delay tables built with ngspice, block sizing and the review checks |
-| signoff/ | sign-off configuration, the copied limits and the pending list |
+| signoff/ | sign-off configurations of the whole circuit and of the drawn core, the copied limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | design review table, design failures and crossing runs |
