@@ -137,7 +137,7 @@ at ff_cold_high (0.62 ns), where the delay cells are fastest.
 
 Once the core was drawn, the loop bench ran again at each crossing with the
 extracted core (``signoff sim benches/crossings.toml loop --corner NAME``,
-layout of commit LAYOUT_COMMIT). The worse of the two switch states is
+layout of commit 10fba65). The worse of the two switch states is
 given in the table.
 
 .. list-table::

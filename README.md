@@ -49,50 +49,63 @@ The top level is the subcircuit `pudscbias` in spice/pudscbias.spice.
 
 ## 3. Results
 
-The figures below come from `signoff run signoff/pudscbias.toml` on the netlists and benches of commit bfb196d
-(2026-12-24, verdict SIGNOFF OPEN, every row met but those of parts not built yet). The clean-clone CI run of
-commit fa59f36 (`.ci/run` with an empty HOME), which added only documents and the Makefile's crossing target,
-read every figure equal. Every figure comes from the
-schematic netlists; no block is drawn or extracted yet. Each row is judged at the three locked corners unless it
-names one. The accuracy rows are held with nominal devices, as the specification asks; the row accuracy_mismatch
-shows what the OTA's offset and the diode against the source devices add under mismatch.
+The figures below come from the clean-clone CI run of commit 10fba65 (`.ci/run` with an empty HOME, 2026-12-25,
+1,923 s on eight cores), whose `signoff run signoff/pudscbias.toml` ended SIGNOFF OPEN with every row met but those
+of parts not built yet. The reference core is drawn and every whole-circuit figure comes from the core as extracted
+from its layout, with the other blocks (enable, sleep, phases, startup, mirror and the pad cell) as schematic. The
+ratio, release, testpad and phases benches hold no core and are schematic alone, and the two rule rows are read
+from the core's GDS. Each row is judged at the three locked corners unless it names one. The accuracy rows are
+held with nominal devices, as the specification asks; the row accuracy_mismatch shows what the OTA's offset and
+the diode against the source devices add under mismatch.
 
-| Row | Limit | typical | slow_cold | fast_hot |
-|---|---|---|---|---|
-| function_typical, each output | 0.97 to 1.03 uA | 1.00713 uA | not judged | not judged |
-| accuracy, worst output against the corner's own Vref·fck·C | 3% at most | 0.401% | 0.619% | 0.057% |
-| accuracy_duty, clk duty 45% / 55% | 3% at most | 0.945% / 0.204% | 1.128% / 0.040% | 0.623% / 0.559% |
-| ripple, peak to peak over the mean | 2% at most | 0.544% | 0.530% | 0.552% |
-| supply | 20 uA at most | 9.05 uA | not judged | not judged |
-| stability, phase margin, worse of the two phases | 55 deg at least | 79.7 deg | 87.3 deg | 72.1 deg |
-| mismatch, branch sigma of 30 samples | 1.5% at most | 0.679% | not judged | not judged |
-| accuracy_mismatch (project row), mean plus 3 sigma of 30 samples | 3% at most | 2.34% | not judged | not judged |
-| pad_match (stretch), worse of vpad 0.3 and 0.9 V | 1% at most | 0.029% | 0.059% | 0.265% |
-| powerdown | 10 nA at most | not judged | not judged | 4.79 nA |
-| wake, pd falling to 1% | 20 us at most | 18 us | 19 us | 18 us |
-| startup, end of the supply ramp to 1% | 50 us at most | 17 us | 19 us | 14 us |
-| line, 1.14 to 1.26 V | 1% at most | 0.134% | 0.231% | 0.096% |
-| wake_final, startup_final (project rows), settled current against Vref·fck·C | 3% at most | 0.43%, 0.38% | 0.67%, 0.65% | 0.08%, 0.03% |
-| wake_fast, startup_fast (project rows), fast after release | 14 to 15.5 us | 14.5 us | 14.5 us | 14.5 us |
-| startup_release (project row), at -20 / 85 C | 0.15 uA at most | 0.050 / 0.055 uA | 0.032 / 0.039 uA | 0.074 / 0.078 uA |
-| mirror_ratio (project row), each output against the diode | 0.3% at most | 0.088% | 0.050% | 0.179% |
-| bottom_plate (project row), lowest voltage | -0.3 V at least | -0.193 V | -0.188 V | -0.188 V |
-| nonoverlap (project row) | 0.5 ns at least | 0.848 ns | 1.035 ns | 0.740 ns |
-| early_late, close_order (project rows) | 0.3 ns at least | 0.929, 0.955 ns | 1.127, 1.162 ns | 0.820, 0.830 ns |
-| fast_count (project row), both wakes | exactly 15 | 15 | 15 | 15 |
-| phases_powerdown (project row) | every output below 0.1 V with en low | yes | yes | yes |
+| Row | Netlist | Limit | typical | slow_cold | fast_hot |
+|---|---|---|---|---|---|
+| function_typical, each output | extracted core | 0.97 to 1.03 uA | 1.00811 uA | not judged | not judged |
+| accuracy, worst output against the corner's own Vref·fck·C | extracted core | 3% at most | 0.499% | 0.752% | 0.145% |
+| accuracy_duty, clk duty 45% / 55% | extracted core | 3% at most | 1.053% / 0.117% | 1.271% / 0.160% | 0.718% / 0.479% |
+| ripple, peak to peak over the mean | extracted core | 2% at most | 0.428% | 0.407% | 0.440% |
+| line, 1.14 to 1.26 V | extracted core | 1% at most | 0.127% | 0.210% | 0.093% |
+| supply | extracted core | 20 uA at most | 9.06 uA | not judged | not judged |
+| stability, phase margin, worse of the two phases | extracted core | 55 deg at least | 78.8 deg | 86.5 deg | 70.7 deg |
+| mismatch, branch sigma of 30 samples | schematic | 1.5% at most | 0.679% | not judged | not judged |
+| accuracy_mismatch (project row), mean plus 3 sigma of 30 samples | extracted core | 3% at most | 2.08% | not judged | not judged |
+| pad_match (stretch), worse of vpad 0.3 and 0.9 V | schematic | 1% at most | 0.029% | 0.059% | 0.265% |
+| powerdown | extracted core | 10 nA at most | not judged | not judged | 4.31 nA |
+| wake, pd falling to 1% | extracted core | 20 us at most | 18 us | 19 us | 17 us |
+| startup, end of the supply ramp to 1% | extracted core | 50 us at most | 17 us | 19 us | 15 us |
+| wake_final, startup_final (project rows), settled current against Vref·fck·C | extracted core | 3% at most | 0.53%, 0.49% | 0.80%, 0.76% | 0.17%, 0.12% |
+| wake_fast, startup_fast (project rows), fast after release | extracted core | 14 to 15.5 us | 14.5 us | 14.5 us | 14.5 us |
+| bottom_plate (project row), lowest voltage | extracted core | -0.3 V at least | -0.167 V | -0.142 V | -0.187 V |
+| startup_release (project row), at -20 / 85 C | schematic | 0.15 uA at most | 0.050 / 0.055 uA | 0.032 / 0.039 uA | 0.074 / 0.078 uA |
+| mirror_ratio (project row), each output against the diode | schematic | 0.3% at most | 0.088% | 0.050% | 0.179% |
+| nonoverlap (project row) | schematic | 0.5 ns at least | 0.848 ns | 1.035 ns | 0.740 ns |
+| early_late, close_order (project rows) | schematic | 0.3 ns at least | 0.929, 0.955 ns | 1.127, 1.162 ns | 0.820, 0.830 ns |
+| fast_count (project row), both wakes | schematic | exactly 15 | 15 | 15 | 15 |
+| phases_powerdown (project row) | schematic | every output below 0.1 V with en low | yes | yes | yes |
+| latchup_rule, wide_space_rule (project script on the core's GDS) | layout | 0 at most | 0, 0 | not judged | not judged |
+
+Against the schematic core (sign-off run of commit bfb196d) the extracted core adds about 0.1% to the accuracy
+at every corner, about the charge that the 2.0 fF from the top plate of the switched capacitor to x draws each cycle
+(0.1% of C·Vref), and lowers the ripple from 0.53 to 0.55% to 0.41 to 0.44%. The wake at fast_hot is one cycle
+shorter and the start-up at fast_hot one cycle longer, and the other settling times are equal.
 
 The wake bench also prints the highest output current over the final one (peak_ratio) and the lowest x. On wake
-the outputs reach 1.23, 1.28 and 1.21 times their final current at typical, slow_cold and fast_hot (2.4 times at
-typical before the start-up rework), and x falls to -0.16, -0.20 and -0.12 V before the OTA has lifted gn. Repaying
-that charge keeps the outputs 20 to 30% high through most of fast, so the wake has only 1 us of margin at slow_cold.
-The start-up from a supply ramp takes x to -0.23, -0.27 and -0.11 V. The sign-off notes that the operating point of
-the powerdown bench converged only through ngspice's transient fallback. That bench starts running and measures
-from 15 us after pd rises, and its starting state was not checked further.
+the outputs reach 1.23, 1.27 and 1.22 times their final current at typical, slow_cold and fast_hot, and x falls to
+-0.15, -0.20 and -0.12 V before the OTA has lifted gn. Repaying that charge keeps the outputs 20 to 30% high
+through most of fast, so the wake has only 1 us of margin at slow_cold, where the cycle after 19 us lies 0.90% from
+the final current. The start-up from a supply ramp takes x to -0.22, -0.27 and -0.11 V.
 
-The rows of the Python model, the Icarus logic bench, the OpenROAD flow of the phase logic and the own layout
-rules are not built yet. They and the other parts not yet built (drawn core, datasheet, further planted faults)
-are listed in signoff/pending, which CI prints.
+At slow_cold the sign-off notes that the operating points of the output, line, wake, startup and loop benches
+converged only through ngspice's transient operating point, after gmin and source stepping failed. This is new with
+the extracted core. In the loop deck at slow_cold, removing the pre_layout=0 that the extraction writes on every
+device, or moving gmin from 1e-12 to 1e-11, let gmin stepping converge, which points to a marginal Newton iteration rather
+than a floating node. The
+loop bench's margins at slow_cold (86.5 and 89.2 deg) lie within 0.8 deg of the schematic's, and the transient
+benches start in power-down and are measured 28 us or more after release.
+
+The rows of the Python model, the Icarus logic bench and the OpenROAD flow of the phase logic are not built yet.
+They and the other parts not yet built (datasheet, faults in the logic and in a model figure) are listed in
+signoff/pending, which CI prints.
 
 ## 4. Layout of the core
 
@@ -101,7 +114,7 @@ The core is drawn by layout/core.py from the kit's PCells, which layout/devices.
 
 ![Layout of the reference core](doc/core_layout.png)
 
-Six device rows lie at the bottom, from the rppd resistors up through the thick-oxide PMOS, the OTA's PMOS, its
+The device rows run from the rppd resistors at the bottom up through the thick-oxide PMOS, the OTA's PMOS, its
 NMOS mirror and second stage, and the thick-oxide follower to the phase switches. Each row brings its sources and
 drains to the channel on one side and its gates to the channel on the other. In a channel every net has one Metal3
 track and each pin drops to it on Metal2, and Metal4 spines join the channels and land on the capacitor plates.
@@ -117,7 +130,8 @@ the Miller capacitor lie above the phase channel, so no switched line runs under
 or under cz. The extracted netlist holds no capacitance from a phase line to vbp, f1 or tail, 0.034 fF from fast_b
 to vbp and 0.022 fF from fast to f1.
 
-`signoff run signoff/core.toml` checks the drawn block, and the table gives its figures.
+`signoff run signoff/core.toml` checks the drawn block and ended SIGNOFF PASS in the clean-clone CI run of commit
+10fba65. The table gives its figures.
 
 | Check | Result |
 |---|---|
@@ -131,7 +145,7 @@ to vbp and 0.022 fF from fast to f1.
 
 The two rule rows run in the sign-off configuration on the same GDS. Moving the substrate tie from the middle of
 the mirror row to its end (the planted fault tie_out_of_reach) leaves parts of four mirror devices beyond 20 um,
-and latchup_rule reads 4.
+and latchup_rule reads 4 on the patched layout, so the sign-off run counts that fault as caught.
 
 ## 5. Use
 
@@ -139,7 +153,7 @@ Two commands do everything on a fresh machine, from the root of a clone:
 
 | Command | What it does |
 |---|---|
-| `make run` | simulates the whole circuit at typical with a 50% clock and prints the four output currents (iout_ua), with the elapsed time every 30 s; it took 9 minutes |
+| `make run` | draws the core and simulates the whole circuit at typical with a 50% clock and the extracted core, and prints the four output currents (iout_ua), with the elapsed time every 30 s; the same transient took 579 s in the CI run of commit 10fba65 |
 | `make test` | installs the Python packages, builds the gm/ID and delay tables, runs the unit tests and the sizing checks, draws the core, runs `signoff run` on signoff/core.toml and on signoff/pudscbias.toml, and prints signoff/pending; .ci/run calls it |
 
 `make layout` draws the core alone and `make picture` redraws its picture. `make crossings` runs each block's shortest bench at the crossings of the specification's ranges and the whole
@@ -155,29 +169,30 @@ needed; `make test` installs the Python packages.
 
 Every transient bench runs under second-order gear with trtol=1 and a 5 ns step limit (the reasons are in
 doc/failures.rst, note 10). The table lists each bench of the sign-off run, its record and its runs, with the time
-of each run in the sign-off run of commit bfb196d, where eight runs shared eight cores. The planted fault now
-reruns the ratio bench.
+of each run in the clean-clone CI run of commit 10fba65, where eight runs shared eight cores. A run's time is read
+from its deck and log files, from the deck's writing to the log's last line. The planted faults rerun the ratio
+bench and the rule script on a rebuilt GDS.
 
 | Bench | Record | Runs | Time of one run | CPU time |
 |---|---|---|---|---|
-| output | 0.5 us power-down, 30 us after release, last 5 cycles averaged | 3 corners, 3 clock duties | 458 to 585 s | 4,567 s |
-| line | 0.5 us power-down, 1.14 V to 28 us, 1.26 V from 29 us, 48 us | 3 | 809 to 886 s | 2,510 s |
-| startup | 20 us supply ramp, 28 us after it | 3 | 637 to 661 s | 1,943 s |
-| wake | 5 us power-down, 28 us after release | 3 | 453 to 585 s | 1,551 s |
-| phases | two wakes, 37.2 us of logic alone | 3 | 329 to 417 s | 1,103 s |
-| powerdown | 5 us running, 25 us in power-down | 1 | 248 s | 248 s |
-| release, ratio, loop, testpad | operating points and AC | 18 | 2 to 8 s | 56 s |
-| offset, mismatch | operating points under mismatch | 60 | about 1 s | 53 s |
-| fault mirror_source_length | ratio bench on the patched copy | 3 | about 1 s | 4 s |
-| sum | | | | 12,035 s |
+| output | 0.5 us power-down, 30 us after release, last 5 cycles averaged | 3 corners, 3 clock duties | 499 to 652 s | 5,181 s |
+| line | 0.5 us power-down, 1.14 V to 28 us, 1.26 V from 29 us, 48 us | 3 | 865 to 1,037 s | 2,838 s |
+| startup | 20 us supply ramp, 28 us after it | 3 | 707 to 758 s | 2,219 s |
+| wake | 5 us power-down, 28 us after release | 3 | 563 to 624 s | 1,758 s |
+| phases | two wakes, 37.2 us of logic alone | 3 | 380 to 472 s | 1,236 s |
+| powerdown | 5 us running, 25 us in power-down | 1 | 204 s | 204 s |
+| release, ratio, loop, testpad | operating points and AC | 18 | 2 to 8 s | about 60 s |
+| offset, mismatch | operating points under mismatch | 60 | about 1 s | about 55 s |
+| rules | the core's GDS | 1 | under 1 s | 1 s |
+| faults mirror_source_length, tie_out_of_reach | ratio bench, GDS rebuilt and rule script | 4 | 1 to 4 s | 6 s |
+| sum | | | | about 13,560 s |
 
-The same table for the first cut (clean-clone CI run of commit 2ec03e6, backward Euler with a 1 ns step limit)
-summed to about 23,400 CPU seconds, with line 1,714 to 1,813 s, startup 1,344 to 1,478 s, wake 1,313 to 1,429 s,
-output 801 to 1,078 s, powerdown 377 s and phases 346 to 370 s a run, and 802 s for the planted fault alone. That
-CI run took 4,042 s of wall time; the sign-off run of commit bfb196d took 1,680 s, and the whole clean-clone CI run
-of commit fa59f36 took 1,893 s on eight cores. One whole-circuit transient of
-the output bench took 518 s at typical in that run, 17 s per simulated microsecond with eight runs sharing the
-cores, against 31 s in the first cut.
+Drawing the core costs about 12% over the schematic core's 12,035 CPU seconds (sign-off run of commit bfb196d),
+mostly in the whole-circuit transients: the output bench's run at typical took 579 s, 19 s per simulated
+microsecond, against 518 s before. The first cut (clean-clone CI run of commit 2ec03e6, backward Euler with a 1 ns
+step limit) summed to about 23,400 CPU seconds and its CI run took 4,042 s of wall time. The check of the drawn core
+(`signoff run signoff/core.toml`: DRC, LVS, extraction and the balance bench) takes seconds, 6 s of it in DRC, and
+`make layout` takes a few seconds.
 
 ## 7. Layout of the repository
 
