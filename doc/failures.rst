@@ -257,9 +257,11 @@ limit (first cut's Xsnap), and runs with 5 ns.
 The first drawing of the core gave every channel its tracks in the order
 the pins came, and put each spine at the mean x of its pins. The extracted
 netlist (``signoff extract signoff/core.toml core``) then held 11.3 fF from
-fast_b to vbp and 13.7 fF from fast_b to d, because their spines ran side by
-side over the whole height of the rows. fast_b falls by 1.2 V when fast
-ends, which would have stepped vbp by about 4 mV. Each band then held the
+fast_b to vbp and 13.7 fF from fast_b to d. The extraction gives one figure
+for each pair of nets, so where the coupling sat was not read from it; the
+spines of these nets ran side by side over the height of the rows. fast_b
+falls by 1.2 V when fast ends, which by the ratio of capacitances would step
+vbp by about 4 mV. Each band then held the
 switched lines first, then a vss track, then the quiet nets, and the spines
 of switched nets moved to the left edge of the block, which left 0.034 fF
 from fast_b to vbp.
@@ -268,13 +270,15 @@ That order still put the switched lines of a channel's upper band next to
 the quiet nets of its lower band (1.5 fF from fast to f1, 1.75 fF to gn),
 and the Miller capacitor's bottom plate lay over the fast track (3.1 fF to
 cz). With the core drawn so, the wake bench at slow_cold read 20 us against
-the 20 us limit, one cycle longer than the schematic, because the output
-jumped by 0.4% when fast ended. The upper band now runs in the reverse
+the 20 us limit in ``signoff run signoff/pudscbias.toml``, one cycle longer
+than the schematic (``signoff sim`` of the same bench), and the output rose
+by 0.40% of its final current when fast ended, against 0.33% on the
+schematic. The upper band now runs in the reverse
 order, so switched lines keep to the outer edges of every channel, and the
 Miller capacitor moved above the phase channel in place of half of Cx. fast
 then couples 0.022 fF to f1 and 0.19 fF to gn, and the same bench reads
-19 us, with the cycle after it 0.90% from the final current (0.96% on the
-schematic).
+19 us (``signoff sim`` and the clean-clone CI run of commit 10fba65), with
+the cycle after it 0.90% from the final current (0.96% on the schematic).
 
 16. Rule errors of the first core layout
 ----------------------------------------
@@ -292,7 +296,25 @@ that they sit on, and the Metal1 pads are 0.31 um square.
 ----------------------------------
 
 When the filter and diode capacitors were moved over the device rows to
-halve the area (84,500 to 44,000 um2), the row above the phase channel was
+halve the area (84,500 to about 44,000 um2), the row above the phase channel was
 still placed from the height of the device rows alone. It overlapped the
 plates below it by 0.4 um and failed MIM.b, MIM.e and TM1.b. That row now
 starts 6 um above the highest plate below it.
+
+18. Operating point of the whole circuit at slow_cold
+-----------------------------------------------------
+
+With the extracted core, gmin stepping and source stepping fail for the
+operating point of the whole circuit at slow_cold, and ngspice takes its
+transient operating point instead. The clean-clone CI run of commit 10fba65
+notes this for the output, line, wake, startup and loop benches, and for no
+bench at typical or fast_hot; the loop deck with the schematic core
+converged at slow_cold. In a copy of the loop deck at slow_cold, dropping the
+four shorted dummies, the junction areas or the parasitic capacitors did not
+remove the fallback, and neither did itl1 = 500, gminsteps = 50 or
+srcsteps = 50. Dropping the pre_layout=0 that
+the extraction writes on every device, or a gmin of 1e-11 or 1e-13 instead
+of 1e-12, let gmin stepping converge there, but gmin = 1e-13 did not help the
+output, line or wake decks. No fix is in. The loop bench's margins at
+slow_cold lie within 0.8 deg of the schematic's, and the transient benches
+start in power-down and are measured 28 us or more after release.

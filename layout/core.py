@@ -55,9 +55,9 @@ RAILS = ("vdd", "vss")
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
-# (instance, PCell, w, l, ng, drain, gate, source); the schematic is
-# spice/core.spice and spice/ota.spice. Split devices carry a suffix, and the
-# netlist merges the parallel halves.
+# (instance, PCell, w, l, ng, drain, gate, source). Sizes are those of
+# spice/core.spice and spice/ota.spice, whose comments give the reasons.
+# Split devices carry a suffix, and the netlist merges the parallel halves.
 
 
 def mos(name, pcell, w, l, ng, d, g, s):
@@ -79,8 +79,8 @@ def cap(name, side, top, bottom):
 # Rows bottom to top. flip puts the gates above the row.
 ROWS = [
     dict(name="resistors", flip=True, well=None, items=[
-        res("Xr1", 50.0, 12, "d", "f1"),
-        res("Xrf1", 37.5, 4, "m1", "f1"),
+        res("Xr1", 50.0, 12, "d", "f1"),          # even counts put both ends at one edge
+        res("Xrf1", 37.5, 4, "m1", "f1"),         # 150 um as four segments
         res("Xr2", 50.0, 12, "f1", "vbp"),
         res("Xrf2", 37.5, 4, "m2", "vbp"),
         res("Xrt", 13.0, 2, "d", "tail"),
@@ -97,13 +97,13 @@ ROWS = [
     ]),
     dict(name="pmos_lv", flip=False, well="nwell", items=[
         tap("Tn3", "ntap1", "vdd"),
-        mos("Dp1", "pmos", 3.5, 10, 1, "vdd", "vdd", "vdd"),
+        mos("Dp1", "pmos", 3.5, 10, 1, "vdd", "vdd", "vdd"),   # dummy, as the pair halves
         mos("Xamp.Xin_n.1", "pmos", 3.5, 10, 1, "a", "fb", "s"),
         mos("Xamp.Xin_p.1", "pmos", 3.5, 10, 1, "b", "vss", "s"),
-        tap("Tn6", "ntap1", "vdd"),
+        tap("Tn6", "ntap1", "vdd"),               # centre of the pair, LU.a
         mos("Xamp.Xin_p.2", "pmos", 3.5, 10, 1, "b", "vss", "s"),
         mos("Xamp.Xin_n.2", "pmos", 3.5, 10, 1, "a", "fb", "s"),
-        mos("Dp2", "pmos", 3.5, 10, 1, "vdd", "vdd", "vdd"),
+        mos("Dp2", "pmos", 3.5, 10, 1, "vdd", "vdd", "vdd"),   # as Dp1
         tap("Tn4", "ntap1", "vdd"),
         mos("Xamp.Xtail", "pmos", 8, 5, 2, "s", "tail", "vdd"),
         mos("Xamp.Xload2", "pmos", 8, 5, 2, "gn", "tail", "vdd"),
@@ -115,13 +115,13 @@ ROWS = [
     ]),
     dict(name="nmos_lv", flip=False, well=None, items=[
         tap("Tp1", "ptap1", "vss"),
-        mos("Dn1", "nmos", 3, 10, 1, "vss", "vss", "vss"),
+        mos("Dn1", "nmos", 3, 10, 1, "vss", "vss", "vss"),     # dummy, as the mirror halves
         mos("Xamp.Xmir_a.1", "nmos", 3, 10, 1, "a", "a", "vss"),
         mos("Xamp.Xmir_b.1", "nmos", 3, 10, 1, "b", "a", "vss"),
-        tap("Tp2", "ptap1", "vss"),
+        tap("Tp2", "ptap1", "vss"),               # centre of the mirror, LU.b
         mos("Xamp.Xmir_b.2", "nmos", 3, 10, 1, "b", "a", "vss"),
         mos("Xamp.Xmir_a.2", "nmos", 3, 10, 1, "a", "a", "vss"),
-        mos("Dn2", "nmos", 3, 10, 1, "vss", "vss", "vss"),
+        mos("Dn2", "nmos", 3, 10, 1, "vss", "vss", "vss"),     # as Dn1
         tap("Tp3", "ptap1", "vss"),
         mos("Xamp.Xgain2", "nmos", 9, 10, 1, "gn", "b", "vss"),
         mos("Xf1_n", "nmos", 2, 0.13, 1, "d", "fast", "m1"),

@@ -120,15 +120,16 @@ drains to the channel on one side and its gates to the channel on the other. In 
 track and each pin drops to it on Metal2, and Metal4 spines join the channels and land on the capacitor plates.
 The OTA's input pair and its mirror load are each drawn as two halves in the order ABBA, with a substrate or
 N-well tie at the centre and a dummy at each end. The follower and the switches sit in the two top rows, just below
-Cx and the switched capacitor, and the extracted wiring capacitance of x, top and bot is 67, 15 and 23 fF.
+Cx and the switched capacitor. In the netlist that `signoff extract signoff/core.toml core` writes from the layout
+of commit 10fba65, the wiring capacitance of x, top and bot is 67, 15 and 23 fF.
 
 The phase lines run only in the channel above the switches. In every channel the switched lines keep to the outer
 edges, next to the device rows, with a vss track between them and the quiet nets in the middle, so no phase line,
 fast or fast_b lies beside d, f1, vbp or tail. The diode, filter and tail capacitors and one half of Cx lie over
 the device rows, with their bottom plates (Metal5) at vdd or vss. The switched capacitor, the other half of Cx and
 the Miller capacitor lie above the phase channel, so no switched line runs under a plate of the switched capacitor
-or under cz. The extracted netlist holds no capacitance from a phase line to vbp, f1 or tail, 0.034 fF from fast_b
-to vbp and 0.022 fF from fast to f1.
+or under cz. The same extracted netlist holds no capacitance from a phase line to vbp, f1 or tail, 0.034 fF from
+fast_b to vbp and 0.022 fF from fast to f1.
 
 `signoff run signoff/core.toml` checks the drawn block and ended SIGNOFF PASS in the clean-clone CI run of commit
 10fba65. The table gives its figures.
