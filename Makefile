@@ -5,11 +5,11 @@
 PYTHON ?= python3
 TABLES := build/sizing
 
-.PHONY: setup run test tables sizing unit layout picture signoff crossings clean
+.PHONY: setup run test tables sizing unit layout picture flow signoff crossings clean
 
 # Python packages the scripts and tests import
 setup:
-	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy gdstk klayout
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy gdstk klayout matplotlib
 
 # whole circuit at typical, four output currents, extracted core
 # signoff prints nothing until the transient ends, so the elapsed time is
@@ -53,7 +53,12 @@ build/layout/devices.gds: layout/devices.py layout/core.py
 build/gds/core.gds: build/layout/devices.gds layout/core.py
 	$(PYTHON) layout/core.py --devices build/layout/devices.gds --out $@
 
-signoff: layout
+# phase logic through the stock OpenROAD flow; the sign-off run compares its
+# netlist with spice/phases_logic.spice
+flow:
+	$(PYTHON) flow/run.py build/flow
+
+signoff: layout flow
 	signoff run signoff/core.toml
 	signoff run signoff/pudscbias.toml
 	@echo "signoff/pending:"

@@ -11,22 +11,31 @@ phases: non-overlap, closing order, settle count and power-down of the phase log
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* The deck starts awake with the counter at its end count. The first
-* power-down lasts 100 ns, too short for the rail to fall far, so the
-* flip-flops hold that count until en resets them and only that reset can
-* bring fast back. The second lets the rail collapse, so the flip-flops lose
-* their state and come up under the power-on reset, which releases that
-* wake. Every en edge falls in a low clock phase, where the gated clock of
-* the top level keeps it.
+* The deck starts awake. Its first 1.8 us run the clock at 10 MHz, so the
+* counter reaches its end count by counting. An .ic on the flip-flops served
+* before, but the transient operating point that slow_cold needs drops it.
+* The first power-down lasts 100 ns, too short for the rail to fall far, so
+* the flip-flops hold that count until en resets them and only that reset
+* can bring fast back. The second lets the rail collapse, so the flip-flops
+* lose their state and come up under the power-on reset, which releases that
+* wake. From 2 us the clock runs at 1 MHz, and every en edge falls in a low
+* clock phase, where the gated clock of the top level keeps it.
 
 Vdd     vdd    0      {vdd}
 
 * clock and power-down through the enable block of the top level
-Vclk    clk_s  0      PULSE(0 {vdd} 0 1n 1n 499n 1u)
+Vclk    clk_s  0      PWL(
++       0n 0 1n {vdd} 50n {vdd} 51n 0  100n 0 101n {vdd} 150n {vdd} 151n 0  200n 0 201n {vdd} 250n {vdd} 251n 0
++       300n 0 301n {vdd} 350n {vdd} 351n 0  400n 0 401n {vdd} 450n {vdd} 451n 0  500n 0 501n {vdd} 550n {vdd} 551n 0
++       600n 0 601n {vdd} 650n {vdd} 651n 0  700n 0 701n {vdd} 750n {vdd} 751n 0  800n 0 801n {vdd} 850n {vdd} 851n 0
++       900n 0 901n {vdd} 950n {vdd} 951n 0  1000n 0 1001n {vdd} 1050n {vdd} 1051n 0  1100n 0 1101n {vdd} 1150n {vdd} 1151n 0
++       1200n 0 1201n {vdd} 1250n {vdd} 1251n 0  1300n 0 1301n {vdd} 1350n {vdd} 1351n 0  1400n 0 1401n {vdd} 1450n {vdd} 1451n 0
++       1500n 0 1501n {vdd} 1550n {vdd} 1551n 0  1600n 0 1601n {vdd} 1650n {vdd} 1651n 0  1700n 0 1701n {vdd} 1750n {vdd} 1751n 0
++       2u 0  2.001u {vdd}  2.5u {vdd}  2.501u 0  3u 0) r=2u
 Rclk    clk_s  clk    1k
 Cclk    clk    0      200f
-Vpd     pd_s   0      PWL(0 0  0.55u 0  0.551u {vdd}  0.65u {vdd}  0.651u 0
-+                         18.6u 0  18.601u {vdd}  19.6u {vdd}  19.601u 0)
+Vpd     pd_s   0      PWL(0 0  2.55u 0  2.551u {vdd}  2.65u {vdd}  2.651u 0
++                         20.6u 0  20.601u {vdd}  21.6u {vdd}  21.601u 0)
 Rpd     pd_s   pd     1k
 Cpd     pd     0      200f
 Xenable vdd    0      clk    pd     en     en_b   clk_g  enable
@@ -34,9 +43,9 @@ Xenable vdd    0      clk    pd     en     en_b   clk_g  enable
 * test select stepped through every code in the short power-down
 Vtest   test_s 0      {vdd}
 Rtest   test_s test_en 1k
-Vsel0   sel0_s 0      PWL(0 0  0.61u 0  0.611u {vdd}  0.62u {vdd}  0.621u 0  0.63u 0  0.631u {vdd})
+Vsel0   sel0_s 0      PWL(0 0  2.61u 0  2.611u {vdd}  2.62u {vdd}  2.621u 0  2.63u 0  2.631u {vdd})
 Rsel0   sel0_s test_sel0 1k
-Vsel1   sel1_s 0      PWL(0 0  0.62u 0  0.621u {vdd})
+Vsel1   sel1_s 0      PWL(0 0  2.62u 0  2.621u {vdd})
 Rsel1   sel1_s test_sel1 1k
 
 * ------------------------------------------------------------------------------
@@ -80,20 +89,16 @@ Rp_sel2 sel2   vdd    10Meg
 Rp_sel3 sel3   vdd    10Meg
 Rp_sel4 sel4   vdd    10Meg
 
-* end count at the start (run and every bit set, fast low)
-.ic v(xdut.xrelease.net5)={vdd} v(xdut.xrelease.net6)=0
-.ic v(xdut.xbit0.net5)={vdd} v(xdut.xbit1.net5)={vdd} v(xdut.xbit2.net5)={vdd} v(xdut.xbit3.net5)={vdd}
-.ic v(xdut.xbit0.net6)=0 v(xdut.xbit1.net6)=0 v(xdut.xbit2.net6)=0 v(xdut.xbit3.net6)=0
-
 .control
-save v(vdd_sw) v(en) v(clk_g) v(xdut.reset_b) v(ph1_l) v(ph1d_l) v(ph2_l) v(ph2d_l) v(fast_l)
-+    v(sel1) v(sel2) v(sel3) v(sel4)
+save v(vdd_sw) v(en) v(clk_g) v(xdut.xlogic.reset_b) v(ph1_l) v(ph1d_l) v(ph2_l) v(ph2d_l) v(fast_l)
++    v(sel1) v(sel2) v(sel3) v(sel4) v(xdut.xlogic.run) v(xdut.xlogic.count_0_)
++    v(xdut.xlogic.count_1_) v(xdut.xlogic.count_2_) v(xdut.xlogic.count_3_)
 
 * A print step of 20 ps also keeps the first step after each clock
 * breakpoint short. With 0.1 ns, ngspice stopped at some clock edges with
 * 'timestep too small' at the 1 kOhm clock node, and with a 10 ns step
 * limit it stopped at the release of the power-on reset.
-tran 0.02n 37.2u 0 5n
+tran 0.02n 39.2u 0 5n
 
 * thresholds, wake times and rail levels
 let half = 0.5 * v(vdd_sw)[0]
@@ -102,8 +107,8 @@ meas tran off1 when v(en)=$&half fall=1
 meas tran on1 when v(en)=$&half rise=1
 meas tran off2 when v(en)=$&half fall=2
 meas tran on2 when v(en)=$&half rise=2
-meas tran wake1 when v(xdut.reset_b)=$&half rise=1
-meas tran wake2 when v(xdut.reset_b)=$&half rise=2
+meas tran wake1 when v(xdut.xlogic.reset_b)=$&half rise=1
+meas tran wake2 when v(xdut.xlogic.reset_b)=$&half rise=2
 meas tran rail_short min v(vdd_sw) from=$&off1 to=$&on1
 let sleep_end = on2 - 0.1u
 meas tran rail_sleep max v(vdd_sw) from=$&sleep_end to=$&on2
@@ -155,6 +160,15 @@ let moment = time[1, count]
 let in_wake1 = (moment gt wake1) * (moment lt off2)
 let in_wake2 = moment gt wake2
 let fast_cycles1 = mean(counted * in_wake1) * count
+
+* The first wake counts only if the burst left every flip-flop of the
+* counter set before the first power-down.
+let held = 1
+foreach node run count_0_ count_1_ count_2_ count_3_
+  meas tran lowest min v(xdut.xlogic.$node) from=2.0u to=2.5u
+  let held = held * (lowest gt half)
+end
+let fast_cycles1 = fast_cycles1 * held
 let fast_cycles2 = mean(counted * in_wake2) * count
 
 * every output while en is low, after 50 ns for the late phases to fall

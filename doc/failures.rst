@@ -318,3 +318,33 @@ of 1e-12, let gmin stepping converge there, but gmin = 1e-13 did not help the
 output, line or wake decks. No fix is in. The loop bench's margins at
 slow_cold lie within 0.8 deg of the schematic's, and the transient benches
 start in power-down and are measured 28 us or more after release.
+
+The first operating point of the loop deck at slow_cold, taken with every
+switch open, lands at x = -0.33 V with 0.37 uA in the output. The operating
+points that the loop's AC analyses start from, with ph1 or ph2 closed, were
+printed in a copy of the deck and sit at x = -0.6 mV with 1.10 uA in the
+output, so the margins are taken around the regulating loop.
+
+19. Port buffers of the routed phase logic
+------------------------------------------
+
+With the stock flow's buffers on the ports of the phase logic, the phases
+bench stopped at typical with 'timestep too small' at 19.72 us, where the
+power-on reset releases the logic. A copy of the routed netlist without
+them ran through. The flow now leaves the ports unbuffered
+(DONT_BUFFER_PORTS = 1). This rests on one failing and one passing run, so
+the stall may come back with another change to the netlist.
+
+20. End count of the phases bench at slow_cold
+----------------------------------------------
+
+The phases bench set the counter to its end count with .ic on the
+flip-flops, so that its first wake tests the reset from that count. At
+slow_cold the operating point of the deck needs ngspice's transient
+operating point, which drops the .ic, and an operating point of the
+hand-written counter there ended with run and the lowest bit at 0 V. The
+first wake at slow_cold therefore started from a count of 0, and its
+fast_count of 15 did not test the reset from the end count. The deck now
+runs the clock at 10 MHz for its first 1.8 us, so the counter reaches the
+end count by counting, and the first wake counts only if every flip-flop of
+the counter is set just before the first power-down.

@@ -1,9 +1,10 @@
 * ----------------------------------------------------------------------------
 * phases.spice   non-overlap phases, settle counter and test decode
 * ----------------------------------------------------------------------------
-* Hand-written from sg13g2_stdcell cells. The counter and the test decode
-* implement rtl/phases.sv with FAST_CYCLES = 15. Every cell is the kit's
-* drive-1 variant, because each drives only a few gates and short local wires.
+* The non-overlap generator is hand-written from sg13g2_stdcell cells, each
+* the kit's drive-1 variant, because it drives only a few gates and short
+* local wires. The settle counter and the test decode are rtl/phases.sv with
+* FAST_CYCLES = 15, as routed by the stock flow (phases_logic.spice).
 
 .subckt phases vdd_sw vss clk_g en ready test_en test_sel0 test_sel1
 + ph1 ph1d ph2 ph2d fast sel1 sel2 sel3 sel4
@@ -36,47 +37,12 @@ xhold2a    wait2     ph2d                   vdd_sw vss sg13g2_dlygate4sd3_1
 xhold2b    hold2     wait2                  vdd_sw vss sg13g2_dlygate4sd3_1
 
 * ----------------------------------------------------------------------------
-* Settle counter
+* Settle counter and test decode
 * ----------------------------------------------------------------------------
-* Counts clk_g rising edges from 0 and stops at 15, the full count of four
-* bits. Reset is held while en or ready is low, so the count never starts
-* from the state the flip-flops powered up in.
+* rtl/phases.sv as routed by flow/run.py. After a change to the RTL, the flow
+* must be run again and its netlist copied to phases_logic.spice.
 
-xreset     reset_b   en        ready        vdd_sw vss sg13g2_and2_1
-
-* Release is taken on a falling clk_g edge, because ready rises at any time
-* and a release just ahead of a rising edge could let that edge count or not.
-xrelease   run       clk_b     vdd_sw  reset_b  vdd_sw vss sg13g2_dfrbpq_1
-
-* count enable, low at 15
-xstop      counting  q3        q2   q1  q0  vdd_sw vss sg13g2_nand4_1
-xnext0     d0        q0        counting     vdd_sw vss sg13g2_xor2_1
-xcarry1    carry1    q0        counting     vdd_sw vss sg13g2_and2_1
-xnext1     d1        q1        carry1       vdd_sw vss sg13g2_xor2_1
-xcarry2    carry2    q1        carry1       vdd_sw vss sg13g2_and2_1
-xnext2     d2        q2        carry2       vdd_sw vss sg13g2_xor2_1
-xcarry3    carry3    q2        carry2       vdd_sw vss sg13g2_and2_1
-xnext3     d3        q3        carry3       vdd_sw vss sg13g2_xor2_1
-
-xbit0      q0        clk_g     d0   run     vdd_sw vss sg13g2_dfrbpq_1
-xbit1      q1        clk_g     d1   run     vdd_sw vss sg13g2_dfrbpq_1
-xbit2      q2        clk_g     d2   run     vdd_sw vss sg13g2_dfrbpq_1
-xbit3      q3        clk_g     d3   run     vdd_sw vss sg13g2_dfrbpq_1
-
-* fast = run and counting
-xfast      fast      run       counting     vdd_sw vss sg13g2_and2_1
-
-* ----------------------------------------------------------------------------
-* Test decode
-* ----------------------------------------------------------------------------
-
-xtest      test_n    test_en   en           vdd_sw vss sg13g2_nand2_1
-xsel0_inv  sel0_n    test_sel0              vdd_sw vss sg13g2_inv_1
-xsel1_inv  sel1_n    test_sel1              vdd_sw vss sg13g2_inv_1
-
-xsel1      sel1      test_n    test_sel1 test_sel0  vdd_sw vss sg13g2_nor3_1
-xsel2      sel2      test_n    test_sel1 sel0_n     vdd_sw vss sg13g2_nor3_1
-xsel3      sel3      test_n    sel1_n    test_sel0  vdd_sw vss sg13g2_nor3_1
-xsel4      sel4      test_n    sel1_n    sel0_n     vdd_sw vss sg13g2_nor3_1
+xlogic     vdd_sw    vss       clk_g  en  ready  test_en  test_sel0  test_sel1
++          fast      sel1      sel2   sel3  sel4  phases_logic
 
 .ends phases
