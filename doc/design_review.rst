@@ -81,7 +81,8 @@ fewer.
      - The virtual-ground sampling term grows quickly below Cx = 15 pF.
      - minor
      - Cx is 14.7 pF.
-     - output bench; the model bench is not built yet
+     - model_terms bench (model_sampling), which reads 0.73, 0.92 and
+       0.54% against the 0.5% budget line and is on the pending list
 
 2. Points left to the sizing run
 --------------------------------
@@ -245,3 +246,16 @@ netlists. The covering rows run in ``signoff run signoff/pudscbias.toml``.
        vbp, f1 or tail, and 0.034 fF from fast_b to vbp.
      - DRC, LVS and extraction in ``signoff run signoff/core.toml``; ripple,
        accuracy and line on the extracted core
+   * - C10
+     - The ideal formula alone lies within 0.46% of the transistors at a
+       50% clock, so the model row cannot fail on its sum, and a model fed
+       from block runs of the same netlist follows a circuit fault. The
+       sampling of x, about 0.5% per 5% of duty, needs the closed loop.
+     - risks model
+     - The block runs include the core in closed loop with its phases from
+       sources, at duties 0.45, 0.5 and 0.55. Each term of the model is
+       printed and held to its line of the error budget by a row of its
+       own, and the model is compared with the transistors at 0.5, 1 and
+       2 MHz and at both duty ends in make sweep.
+     - model and model_terms benches; the planted faults
+       second_stage_width and ota_pair_width (row model_ota)

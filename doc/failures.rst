@@ -348,3 +348,17 @@ fast_count of 15 did not test the reset from the end count. The deck now
 runs the clock at 10 MHz for its first 1.8 us, so the counter reaches the
 end count by counting, and the first wake counts only if every flip-flop of
 the counter is set just before the first power-down.
+
+21. Error terms above their budget lines
+----------------------------------------
+
+The model's block runs (model_terms bench, extracted core, trial runs on
+commit c93f097) put two terms above their lines of the error budget. In the
+closed-loop core, x at the opening of ph2 lies 3.6 mV above its average at
+typical, so the sampling term reads 0.73%, and 0.92 and 0.54% at slow_cold
+and fast_hot, against 0.5%. The budget assumed Cx of 15 to 20 pF, and Cx is
+14.7 pF. At fast_hot about 250 pA of gate current of the mirror devices
+flows back to d through the two 306 kOhm filter resistors, and the leakage
+term reads -0.23% against 0.2%. Both rows stay on the pending list. The
+accuracy rows hold with 0.50, 0.75 and 0.14% of error. A larger Cx, or
+thick-oxide source devices, would be the fixes, and neither is in.

@@ -1,0 +1,48 @@
+model switch: extracted core with x held at 0 V, charge per cycle
+* ------------------------------------------------------------------------------
+* switch.sp   charge of the switched capacitor and its switches
+* ------------------------------------------------------------------------------
+
+.include @header@
+.include @netlist@
+
+* Tight tolerances, because the charge is read as the integral of the x
+* source's current. At the sign-off reltol of 1e-4 it came out 0.18% of
+* C*Vref lower at typical than at 1e-6, and 1e-5 still left 0.03%.
+.option reltol=1e-6 abstol=1e-14 chgtol=1e-18 vntol=1e-9
+
+* supplies and control
+Vdd     vdd_s  0      {vdd}
+Rdd     vdd_s  vdd    1                                        ; supply route
+Cdd     vdd    0      1n                                       ; as the harness
+Vref    vref_s 0      {vref}
+Rref    vref_s vref   100                                      ; reference source, as the harness
+Cref    vref   0      10p                                      ; as the harness
+Ven     en_s   0      {vdd}
+Ren     en_s   en     1k                                       ; enable block output
+Venb    enb_s  0      0
+Renb    enb_s  en_b   1k                                       ; as Ren
+Vfast   fast_s 0      0
+Rfast   fast_s fast   1k                                       ; phase logic output
+
+@phases@
+
+* core with x held at 0 V and the follower held off through gn, so the x
+* source takes exactly the charge that the switches and the capacitor move
+Xcore   vdd 0 vref ph1_c ph1d_c ph2_c ph2d_c en en_b fast_c x x gn d vcas vbp core
+Vx      x_s    0      0
+Rx      x_s    x      10                                       ; low source impedance, x moves by microvolts
+Vgn     gn_s   0      0
+Rgn     gn_s   gn     1k                                       ; overrides the OTA output
+Cgates  vbp    vdd    1p                                       ; mirror gates
+Vcas    vcas_s 0      @vcas@
+Rcas    vcas_s vcas   10k                                      ; replica stack of the mirror
+
+.control
+set num_threads=1
+save i(vx)
+tran 0.5n @tstop@ 0 5n
+meas tran charge integ i(vx) from=@tstart@ to=@tstop@
+echo "switch_charge_c = $&charge"
+.endc
+.end
