@@ -352,8 +352,8 @@ the counter is set just before the first power-down.
 21. Error terms above their budget lines
 ----------------------------------------
 
-The model's block runs (model_terms bench, extracted core, trial runs on
-commit c93f097) put two terms above their lines of the error budget. In the
+The model's block runs (model_terms bench, extracted core, clean-clone CI
+run of commit bb14e80) put two terms above their lines of the error budget. In the
 closed-loop core, x at the opening of ph2 lies 3.6 mV above its average at
 typical, so the sampling term reads 0.73%, and 0.92 and 0.54% at slow_cold
 and fast_hot, against 0.5%. The budget assumed Cx of 15 to 20 pF, and Cx is

@@ -93,7 +93,8 @@ def read_sweep(path):
     if not os.path.isfile(path):
         raise PlotError(f"missing sweep table {path}")
     with open(path, newline="") as handle:
-        records = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+        lines = handle.readlines()
+    records = list(csv.DictReader(line for line in lines if not line.startswith("#")))
     points = []
     for record in records:
         if record.get("output") != "1":
@@ -109,7 +110,8 @@ def read_sweep(path):
             raise PlotError(f"{path}: no figures at {record['point']}") from None
     if not points:
         raise PlotError(f"{path}: no points")
-    return points
+    comments = [line[1:].strip() for line in lines if line.startswith("#")]
+    return points, (comments[0] if comments else path)
 
 
 # ------------------------------------------------------------------------------
@@ -153,12 +155,18 @@ def plot_supply(run, label, out):
         log = os.path.join(run_folder(run, "line", corner), "run.log")
         low = printed_figures(log, "low_ua")
         high = printed_figures(log, "high_ua")
+        if len(low) != len(high):
+            raise PlotError(f"{log}: {len(low)} low and {len(high)} high currents")
         for index, (first, last) in enumerate(zip(low, high)):
-            axis.plot([1.14, 1.26], [first, last], color=COLOURS[corner], marker="o",
-                      markersize=3, linewidth=1, label=corner if index == 0 else None)
+            axis.plot([1.14, 1.26], [0, 100 * (last / first - 1)], color=COLOURS[corner],
+                      marker="o", markersize=3, linewidth=1,
+                      label=corner if index == 0 else None)
+    for limit in (-1, 1):
+        axis.axhline(limit, color="black", linewidth=1)
+    axis.set_ylim(-1.2, 1.2)
     axis.set_xlabel("supply (V)")
-    axis.set_ylabel("output current (uA)")
-    axis.set_title("four outputs, 1.14 V then 1.26 V", fontsize=9)
+    axis.set_ylabel("change from 1.14 V (%)")
+    axis.set_title("line, four outputs, limit 1%", fontsize=9)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3)
     footer(figure, label)
@@ -198,7 +206,7 @@ def plot_budget(run, label, out):
 
 
 def plot_clock(sweep, label, out):
-    points = read_sweep(sweep)
+    points, source = read_sweep(sweep)
     figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.0))
     for axis, chosen, index, scale, name in (
             (axes[0], [p for p in points if p[1] == 0.5], 0, 1e-6, "clock (MHz)"),
@@ -217,7 +225,7 @@ def plot_clock(sweep, label, out):
     axes[0].set_title("typical, duty 0.5", fontsize=9)
     axes[1].set_title("typical, 1 MHz", fontsize=9)
     axes[0].legend(fontsize=7)
-    footer(figure, label)
+    footer(figure, f"{label}: {source}")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(os.path.join(out, "clock.png"), dpi=110)
     plt.close(figure)
@@ -235,7 +243,7 @@ def main(argv):
         plot_supply(args.run, args.label, args.out)
         plot_budget(args.run, args.label, args.out)
         if args.sweep:
-            plot_clock(args.sweep, "make sweep, " + args.sweep, args.out)
+            plot_clock(args.sweep, args.sweep, args.out)
     except (PlotError, measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"plots.py: {error}", file=sys.stderr)
         return 1

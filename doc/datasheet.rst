@@ -1,0 +1,872 @@
+.. ----------------------------------------------------------------------------
+.. datasheet.rst   datasheet of the pudscbias bias generator
+.. ----------------------------------------------------------------------------
+
+pudscbias switched-capacitor bias generator
+===========================================
+
+1. Description
+--------------
+
+pudscbias delivers four sourcing currents of 1.0 uA for the switched-capacitor
+readout of an imaging sensor in IHP SG13G2 at 1.2 V. Each output is set by
+I = Vref·fck·C, where C is a 2.0 pF MIM capacitor switched as a
+parasitic-insensitive resistor at the readout's own clock, so the bias tracks
+the readout's capacitors and clock rather than a poly resistor whose sheet
+resistance spreads by 20%. A power-down pin stops the clock at its first gate
+and removes the logic rail, so the block can be duty-cycled between frames.
+
+In normal operation the switched capacitor takes the charge C·Vref from the
+virtual ground x every clock cycle. A two-stage Miller OTA with PMOS inputs
+holds x at 0 V through an NMOS follower, whose current returns through a
+cascoded PMOS diode at d. Cd on d absorbs the clock ripple before the diode,
+two RC sections filter d to vbp, and a wide-swing cascoded mirror copies the
+diode current to the four outputs and to the test pad. The bottom-plate
+switches take the early phases ph1 and ph2 straight from the start gates of
+the phase generator, and the top-plate switches take the late phases ph1d and
+ph2d two delay cells later, so the bottom plate is always switched first and
+the top-plate charge injection is not sampled.
+
+On wake the start-up pulls d towards the diode's operating point and lifts
+the OTA's output off vss until a replica of the follower carries current. The
+phase logic then holds fast for 15 clock cycles, which puts a quarter of
+each RC resistor across it while the loop settles.
+
+::
+
+   clk, pd ──► enable (always on) ──► sleep (header, clamps, power-on reset) ──► vdd_sw
+                    │ en, clk_g                                                   │
+   test_en, test_sel ───────────────► phases (ph1 ph1d ph2 ph2d, fast, sel1..4) ◄─┘
+                                           │
+   vref ──► core: switched C ─► x ─► OTA ─► gn ─► follower ─► d (Cd) ─► RC ─► RC ─► vbp ──► mirror ──► iout1..4
+                 ▲                          ▲                 │                     vcas ◄─┘      └──► atest
+                 └── startup (senses a follower replica, pulls d, lifts gn until the follower conducts)
+
+2. Ports
+--------
+
+The top level is the subcircuit ``pudscbias`` in spice/pudscbias.spice. Its
+ports are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.2 V core supply and ground
+   * - vref
+     - input
+     - reference voltage, 0.5 V
+   * - clk
+     - input
+     - clock, 1 MHz, duty cycle 45 to 55%
+   * - pd
+     - input
+     - power-down, high stops the clock and every current
+   * - test_en, test_sel0, test_sel1
+     - input
+     - test mode, routes output test_sel + 1 to atest (section 7)
+   * - iout1 to iout4
+     - output
+     - 1.0 uA sourcing outputs, load held at 0.6 V
+   * - atest
+     - output
+     - test current to the analog pad cell
+
+3. Operating conditions
+-----------------------
+
+The block is specified over the conditions below. Every figure of section 4 is
+judged at the three corners of the second table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Quantity
+     - Range
+     - Nominal
+   * - supply vdd
+     - 1.14 to 1.26 V
+     - 1.2 V
+   * - temperature
+     - -20 to 85 C
+     - 27 C
+   * - reference vref
+     - 0.5 V
+     - 0.5 V
+   * - clock fck
+     - 1 MHz at every corner, 0.5 to 2 MHz in the model
+     - 1 MHz
+   * - clock duty cycle
+     - 45 to 55%
+     - 50%
+   * - output load voltage
+     - 0.6 V
+     - 0.6 V
+   * - test pad voltage
+     - 0.3 to 0.9 V
+     - 0.6 V
+
+The locked corners are listed in the next table. A crossing of the ranges
+(slow devices at high temperature, fast devices at low supply) is run outside
+CI and reported in the crossing runs document.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Devices
+     - Supply
+     - Temperature
+     - Resistors, capacitors, bipolars
+     - Pad supply
+   * - typical
+     - tt
+     - 1.2 V
+     - 27 C
+     - typical
+     - 3.3 V
+   * - slow_cold
+     - ss
+     - 1.14 V
+     - -20 C
+     - wcs
+     - 3.0 V
+   * - fast_hot
+     - ff
+     - 1.26 V
+     - 85 C
+     - bcs
+     - 3.6 V
+
+4. Electrical characteristics
+-----------------------------
+
+Every figure in this section comes from the clean-clone CI run of commit
+bb14e80 (``.ci/run`` with an empty HOME, 2026-12-25, 2,623 s on eight
+cores), in which ``signoff run signoff/pudscbias.toml`` ended SIGNOFF OPEN
+with two project rows of the model's error terms on the pending list
+(section 8) and ``signoff run signoff/core.toml`` ended SIGNOFF PASS. The
+core is drawn and every whole-circuit figure comes from the core as
+extracted from its layout, with the other blocks (enable, sleep, phases,
+startup, mirror and the pad cell) as schematic. The phase logic is the
+netlist that the stock flow routed (section 7). Block benches that hold no
+core are schematic alone. The accuracy rows are judged with nominal devices.
+
+The rows of the specification are listed first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 13 13 12
+
+   * - Row
+     - Netlist
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - function_typical, each output
+     - extracted core
+     - 0.97 to 1.03 uA
+     - 1.00809 uA
+     - not judged
+     - not judged
+   * - accuracy, worst output against the corner's Vref·fck·C
+     - extracted core
+     - 3% at most
+     - 0.497%
+     - 0.749%
+     - 0.143%
+   * - line, 1.14 to 1.26 V
+     - extracted core
+     - 1% at most
+     - 0.127%
+     - 0.210%
+     - 0.093%
+   * - ripple, peak to peak over the mean
+     - extracted core
+     - 2% at most
+     - 0.428%
+     - 0.407%
+     - 0.440%
+   * - wake, pd falling to within 1%
+     - extracted core
+     - 20 us at most
+     - 18 us
+     - 19 us
+     - 17 us
+   * - supply
+     - extracted core
+     - 20 uA at most
+     - 9.12 uA
+     - not judged
+     - not judged
+   * - powerdown
+     - extracted core
+     - 10 nA at most
+     - not judged
+     - not judged
+     - 4.31 nA
+   * - stability, phase margin, worse switch state
+     - extracted core
+     - 55 deg at least
+     - 78.8 deg
+     - 86.5 deg
+     - 70.7 deg
+   * - startup, end of the supply ramp to within 1%
+     - extracted core
+     - 50 us at most
+     - 17 us
+     - 19 us
+     - 15 us
+   * - model, model against transistors at 1 MHz
+     - model, extracted core
+     - 1% at most
+     - 0.079%
+     - 0.153%
+     - 0.048%
+
+The project's own rows follow. They hold the budgets of the design and the
+conditions that the specification's rows rest on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 13 13 12
+
+   * - Row
+     - Netlist
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - mismatch, branch sigma of 30 samples
+     - schematic
+     - 1.5% at most
+     - 0.679%
+     - not judged
+     - not judged
+   * - pad_match (stretch), vpad 0.3 / 0.9 V
+     - schematic
+     - 1% at most
+     - 0.011 / 0.029%
+     - 0.059 / 0.005%
+     - 0.265 / 0.086%
+   * - accuracy_duty, clk duty 45% / 55%
+     - extracted core
+     - 3% at most
+     - 1.051 / 0.119%
+     - 1.269 / 0.157%
+     - 0.717 / 0.480%
+   * - accuracy_mismatch, mean plus 3 sigma of 30 samples
+     - extracted core
+     - 3% at most
+     - 2.08%
+     - not judged
+     - not judged
+   * - wake_final, settled current after wake
+     - extracted core
+     - 3% at most
+     - 0.53%
+     - 0.79%
+     - 0.17%
+   * - startup_final, settled current after the ramp
+     - extracted core
+     - 3% at most
+     - 0.48%
+     - 0.78%
+     - 0.12%
+   * - wake_fast, fast after wake
+     - extracted core
+     - 14 to 15.5 us
+     - 14.5 us
+     - 14.5 us
+     - 14.5 us
+   * - startup_fast, fast after the ramp
+     - extracted core
+     - 14 to 15.5 us
+     - 14.5 us
+     - 14.5 us
+     - 14.5 us
+   * - bottom_plate, lowest voltage
+     - extracted core
+     - -0.3 V at least
+     - -0.166 V
+     - -0.141 V
+     - -0.187 V
+   * - startup_release, at -20 / 85 C
+     - schematic
+     - 0.15 uA at most
+     - 0.050 / 0.055 uA
+     - 0.032 / 0.039 uA
+     - 0.074 / 0.078 uA
+   * - mirror_ratio, each output against the diode
+     - schematic
+     - 0.3% at most
+     - 0.088%
+     - 0.050%
+     - 0.179%
+   * - nonoverlap
+     - schematic, routed logic
+     - 0.5 ns at least
+     - 0.855 ns
+     - 1.045 ns
+     - 0.740 ns
+   * - early_late
+     - schematic, routed logic
+     - 0.3 ns at least
+     - 0.930 ns
+     - 1.129 ns
+     - 0.819 ns
+   * - close_order
+     - schematic, routed logic
+     - 0.3 ns at least
+     - 0.960 ns
+     - 1.172 ns
+     - 0.840 ns
+   * - fast_count, both wakes
+     - schematic, routed logic
+     - exactly 15
+     - 15
+     - 15
+     - 15
+   * - phases_powerdown, every output below 0.1 V with en low
+     - schematic, routed logic
+     - 1
+     - 1
+     - 1
+     - 1
+   * - core_balance (core configuration)
+     - extracted core
+     - -1 to 1%
+     - -0.136%
+     - -0.135%
+     - -0.201%
+
+Against the core as schematic (sign-off run of commit bfb196d), the
+extracted core adds about 0.1% to the accuracy at every corner. The
+extracted netlist holds 3.6 fF from the top to the bottom plate of the
+switched capacitor, in parallel with C, which is worth 0.18%. No run
+separated it from the other parasitics. The error at duty 45% exceeds that
+at 55%, because x at the opening of ph2 lies further above its average when
+ph2 is short. The model bench's loop runs at typical put that sampling term
+at 1.27, 0.73 and 0.13% for duty 0.45, 0.5 and 0.55 (section 8).
+
+The output current against the supply is plotted below, from the line bench
+of the same run.
+
+.. image:: supply.png
+   :alt: change of each output from 1.14 to 1.26 V at every corner
+
+5. Power-down, wake and start-up
+--------------------------------
+
+With pd high the enable block, built from thick-oxide gates that stay on
+the always-on supply, gates the clock low and pulls en low. A thick-oxide
+header then cuts the rail vdd_sw of the phase logic and a discharge device
+empties it, so every flip-flop loses its state. The sleep block clamps every
+phase, fast and select line low, the power-down devices of the core and the
+mirror turn every current off, and vcas is pulled to vss so the cascode of
+the core's diode stays on through the next wake.
+
+When pd falls, the rail comes up and the power-on reset raises ready once
+vdd_sw can drive the logic. The start-up pulls d and, through a switch, vbp
+towards the diode's operating point and lifts gn off vss. It lets go once an
+eighth-size replica of the follower carries current, which its own pull on
+d cannot create. The settle counter releases on the first falling clock
+edge after ready and holds fast for 15 rising edges, and while fast is high
+each RC section of the filter is bypassed by a quarter of its resistor.
+
+The wake and start-up figures of the same CI run are listed below. The wake
+is timed from pd falling and the start-up from the end of a 20 us supply
+ramp, each to the end of the last clock cycle whose average lies more than
+1% from the final current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - wake to within 1%
+     - 18 us
+     - 19 us
+     - 17 us
+   * - start-up to within 1%
+     - 17 us
+     - 19 us
+     - 15 us
+   * - fast after release, wake and start-up
+     - 14.5 us
+     - 14.5 us
+     - 14.5 us
+   * - highest output over final on wake (peak_ratio)
+     - 1.23
+     - 1.27
+     - 1.22
+   * - lowest x on wake and on start-up
+     - -0.15 V, -0.22 V
+     - -0.20 V, -0.27 V
+     - -0.12 V, -0.11 V
+
+On wake x falls below ground before the OTA has lifted gn, and repaying that
+charge keeps the outputs 20 to 30% high through most of fast. The wake
+therefore has only one clock cycle of margin at slow_cold. The plot shows
+the cycle averages of output 1 against Vref·fck·C.
+
+.. image:: settling.png
+   :alt: cycle averages of output 1 after wake and after the supply ramp
+
+6. Test mode
+------------
+
+With test_en high and pd low, the select code (test_sel1, test_sel0) routes
+one branch of the mirror to atest. The output of that branch is turned off
+through its cascode gate, and the branch's test cascode, twice the width of
+the output cascode and on its own bias, carries the current to the pad. The
+decode is listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - test_en
+     - test_sel1
+     - test_sel0
+     - atest carries
+     - Outputs on
+   * - 0
+     - any
+     - any
+     - nothing
+     - iout1 to iout4
+   * - 1
+     - 0
+     - 0
+     - branch 1
+     - iout2 to iout4
+   * - 1
+     - 0
+     - 1
+     - branch 2
+     - iout1, iout3, iout4
+   * - 1
+     - 1
+     - 0
+     - branch 3
+     - iout1, iout2, iout4
+   * - 1
+     - 1
+     - 1
+     - branch 4
+     - iout1 to iout3
+
+The testpad bench holds the pad current to its internal branch with the pad
+held at 0.3 and 0.9 V by the tester through 1 kOhm (stretch row pad_match,
+section 4). The worst match in the CI run of commit bb14e80 is 0.265% at
+fast_hot with the pad at 0.3 V. The whole-circuit benches run with the test
+mode off and the pad cell attached.
+
+7. Phase logic
+--------------
+
+The non-overlap generator of ph1, ph1d, ph2 and ph2d is a hand-placed chain
+of kit gates and delay cells in spice/phases.spice, kept out of synthesis
+because its delays set the non-overlap and the early-to-late order. The
+settle counter, its release and the test decode are rtl/phases.sv. The
+stock OpenROAD flow of the kit routes that RTL (flow/run.py), and the
+routed netlist, written as SPICE of kit cells into spice/phases_logic.spice,
+is the logic that every transistor bench simulates. The sign-off run builds
+it again from the RTL and compares it with the committed file.
+
+The logic is checked at three levels, each in the sign-off run. The
+self-checking Icarus testbench (benches/logic/phases_tb.sv) runs the RTL
+beside a reference model of its behaviour: fast rises at the first falling
+clock edge with en and ready both high, stays high for exactly 15 rising
+edges and drops at once when en or ready falls, and one select line follows
+the test inputs while test_en and en are high. It compares every output a
+quarter period after each clock edge and after every input change, through
+wakes, resets in the middle of a count, power-downs with the clock gated,
+every select code and 3,000 random input steps. The reset test
+(benches/logic/reset_tb.sv) starts with every flip-flop and input unknown
+and fails on any unknown output after the reset is asserted. The flow script
+runs both testbenches again on the routed netlist with the kit's cell
+models, and fails if either misses. The transistor benches then simulate the
+routed cells themselves (section 4, rows fast_count and phases_powerdown).
+
+The flow runs on one thread with the platform's slow and fast Liberty
+corners and a derate of 0.95 early and 1.05 late. en, ready and the test
+inputs are asynchronous or static, so each of their paths is bounded by a
+50 ns path delay rather than timed against clk_g, and that bound sets the
+worst setup slack. The results are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Result
+     - Limit
+   * - logic_bench, misses of the RTL against the reference model
+     - 0
+     - 0
+   * - logic_reset, unknown output samples after reset
+     - 0
+     - 0
+   * - routed netlist in both testbenches, misses and unknowns
+     - 0, 0
+     - flow fails otherwise
+   * - flow_route, DRC markers, antenna nets and unrouted nets after routing
+     - 0
+     - 0
+   * - flow_setup, worst of slow and fast with 5% derate
+     - 49.51 ns
+     - 0 ns at least
+   * - flow_hold, worst of slow and fast with 5% derate
+     - 0.093 ns
+     - 0 ns at least
+   * - routed cells, fill cells left out
+     - 32 (5 flip-flops, 3 clock buffers, 2 hold buffers)
+     - none
+
+The figures come from the CI run of commit bb14e80, in which the flow took
+61 s on one thread. The planted fault fast_one_short, which lets fast fall
+one clock cycle early, is caught by the logic testbench with 30 misses.
+
+8. Model of the output current
+------------------------------
+
+model/pudscbias.py writes the output current as the ideal current times one
+plus a sum of error terms, each a fraction of Vref·fck·C and positive when it
+raises the output:
+
+.. math::
+
+   I_k = V_{ref} f_{ck} C \left(1 + \varepsilon_{s} + \varepsilon_{ota}
+         + \varepsilon_{inj} + \varepsilon_{avg} + \varepsilon_{leak}
+         + \varepsilon_{m,k}\right)
+
+The terms and the block runs that give their parameters are listed below.
+Every block run is made by the model's own bench (benches/model.py) at the
+same corner, on the same netlist as the transistor benches, with the core
+extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Term
+     - Equation
+     - Block run
+   * - sampling
+     - ε_s = (V_x at the opening of ph2 − mean of V_x) / Vref, because the
+       switched capacitor takes C·(Vref + V_x) at that instant while the OTA
+       holds only the average of x
+     - core in closed loop with its phases from sources through 1 kOhm and
+       the phase lines, at duties 0.45, 0.5 and 0.55
+   * - OTA
+     - ε_ota = (V_os + (V_gn − V_gn0) / A + ΔV_ripple) / Vref, the input offset,
+       the finite gain A that moves the output from its null V_gn0 to V_gn,
+       and the shift of the mean of x by the OTA's response to its ripple
+     - OTA alone for V_os and A, the closed loop for V_gn and the mean of x
+   * - injection
+     - ε_inj = Q / (C·Vref) − 1, the charge that the four switches take from
+       x each cycle beyond C·Vref, with x held at 0 V
+     - switched capacitor with its switches and phase sources
+   * - averaging
+     - ε_avg = I_D(mean V_SG) / mean(I_D(V_SG)) − 1, because vbp is the
+       average of d, so the mirror copies the diode current at the average
+       voltage while the follower delivers the average current
+     - closed loop for the ripple of d, mirror sweep for the diode law
+   * - leakage
+     - ε_leak = −(I_x + I_d + I_f) / I − (g_m/I_D)·ΔV_f, the currents of off
+       devices into x, d and the filter, and the rise ΔV_f of vbp over d
+       that the filter currents leave across its resistors
+     - off devices and start-up at the corner, mirror gate currents from the
+       mirror sweep
+   * - mirror
+     - ε_m,k = I_k / I_diode − 1 for each output at the same gate voltage,
+       cascodes at vload
+     - mirror on the drawn diode, swept from 0.3 to 2.6 uA
+
+Charge injection moves a fixed charge each cycle, so its share holds at any
+clock. The waveforms of x and d keep their shape against the clock period
+while the follower and the diode stay in weak inversion, so the sampling,
+averaging and OTA ripple terms are taken at the block runs' 1 MHz and
+interpolated over the duty. The leakage currents are fixed and their share
+falls as 1/fck. The mirror term is read at the output current.
+
+The model bench also runs the whole circuit at its own clock and duty for
+the comparison. The block runs stay at 1 MHz whatever the clock of the
+whole-circuit run, so a run at another clock tests the model's scaling. The
+row model holds the model within 1% of the transistors at 1 MHz at every
+corner. The terms are printed by a second bench, model_terms, which runs the
+block runs alone, and each is held by a row to its line of the error budget.
+
+The model against the transistors and the terms of the model at each corner
+are listed below, from the model and model_terms benches of the CI run of
+commit bb14e80. The currents are those of output 1. All four outputs read
+the same to the printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Vref·fck·C of the drawn capacitor
+     - 1.00311 uA
+     - 1.10285 uA
+     - 0.90338 uA
+   * - model
+     - 1.00729 uA
+     - 1.10942 uA
+     - 0.90424 uA
+   * - transistors, whole circuit
+     - 1.00809 uA
+     - 1.11112 uA
+     - 0.90468 uA
+   * - model against transistors (row model, 1% at most)
+     - 0.079%
+     - 0.153%
+     - 0.048%
+   * - x at the ph2 opening, mean of x
+     - 2.93 mV, -0.71 mV
+     - 3.75 mV, -0.86 mV
+     - 2.07 mV, -0.64 mV
+   * - OTA alone, offset and gain
+     - -0.024 mV, 64.1 dB
+     - -0.027 mV, 64.9 dB
+     - -0.042 mV, 59.9 dB
+   * - leakage into x, d and the filter
+     - 87, 10, 101 pA
+     - 39, 5, 46 pA
+     - 213, 30, 248 pA
+
+Each term is held by a row to its line of the error budget. Two rows miss
+their lines and stand on the pending list: the sampling term at every
+corner, because Cx is 14.7 pF against the 15 to 20 pF that the budget
+assumes, and the leakage term at fast_hot, where the mirror's gate current
+flows back to d through the filter resistors. The sum of the terms still
+leaves the accuracy rows at 0.50, 0.75 and 0.14% against 3%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 13 13 12
+
+   * - Row
+     - Netlist
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - model_sampling
+     - extracted core
+     - -0.5 to 0.5%
+     - +0.728%
+     - +0.924%
+     - +0.541%
+   * - model_ota
+     - extracted core
+     - -0.2 to 0.2%
+     - -0.142%
+     - -0.147%
+     - -0.186%
+   * - model_injection
+     - extracted core
+     - -0.05 to 0.05%
+     - +0.040%
+     - +0.041%
+     - +0.023%
+   * - model_averaging
+     - extracted core
+     - -0.3 to 0.3%
+     - -0.107%
+     - -0.173%
+     - -0.064%
+   * - model_mirror
+     - extracted core
+     - -0.3 to 0.3%
+     - +0.003%
+     - +0.005%
+     - +0.007%
+   * - model_leakage
+     - extracted core
+     - -0.2 to 0.2%
+     - -0.104%
+     - -0.053%
+     - -0.226%
+
+Two planted faults move the OTA term. second_stage_width draws the OTA's
+second stage at twice the width of its mirror load in the schematic and the
+layout alike, and model_ota reads -0.32, -0.30 and -0.63%. ota_pair_width
+draws one half of an input device narrower in the layout, and model_ota
+reads 0.91 to 0.99%. The model row alone would have passed both, because the
+model follows the drawn core.
+
+``make sweep`` runs the model bench at typical at 0.5, 1 and 2 MHz and at
+duty 0.45 and 0.55, outside CI, and writes doc/sweep.csv. The table below
+lists output 1 of each point. All four outputs agree to the printed digits.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Model
+     - Transistors
+     - Difference
+   * - 0.5 MHz, duty 0.5
+     - 0.50356 uA
+     - 0.50364 uA
+     - 0.017%
+   * - 1 MHz, duty 0.5
+     - 1.00729 uA
+     - 1.00811 uA
+     - 0.081%
+   * - 2 MHz, duty 0.5
+     - 2.01474 uA
+     - 2.01384 uA
+     - 0.045%
+   * - 1 MHz, duty 0.45
+     - 1.01271 uA
+     - 1.01367 uA
+     - 0.094%
+   * - 1 MHz, duty 0.55
+     - 1.00128 uA
+     - 1.00194 uA
+     - 0.066%
+
+The sweep was run once, in a trial configuration on commit c93f097 with the
+model bench added, before the routed phase logic replaced the hand-written
+counter. Its 1 MHz point agrees with the CI run of commit bb14e80 within
+0.002%. Every point lies within 1% of the transistors.
+
+.. image:: clock.png
+   :alt: output current against clock frequency and duty, transistors and model
+
+.. image:: error_budget.png
+   :alt: magnitude of each error term against its budget line
+
+9. Noise estimate
+-----------------
+
+The output noise is an estimate from small-signal .noise analyses, because
+ngspice has no periodic noise analysis and its devices are silent in a
+transient. model/noise.py runs the loop closed with the extracted core and
+the switched capacitor replaced by its mean resistor, made noiseless, and
+adds the sampled noise of the capacitor to the result.
+
+Each clock cycle leaves two independent charge errors of kT·C on the 2.0 pF
+capacitor, one for each phase. The current is therefore a train of
+independent charge packets at fck, with a one-sided white density of
+4kT·C·fck, the thermal noise of the mean resistor, and the wideband kT/C
+noise of every sample folds into 0 to fck/2. That density reaches the output
+through the current transfer from x to the output, taken from .ac (unity up
+to about 10 kHz, −3 dB near 80 kHz). The noise of the OTA, the follower, the
+diode, the filter resistors and the mirror comes from .noise of the closed
+loop. A deck with one rppd resistor alone checks that the poly resistors
+make 4kTR in .noise, and the estimate fails if they do not.
+
+The figures below are for one output, integrated from 0.1 Hz to fck/2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical
+     - slow_cold
+     - fast_hot
+   * - output noise, 0.1 Hz to fck/2
+     - 0.68 nA rms (0.068%)
+     - 0.70 nA rms (0.063%)
+     - 0.66 nA rms (0.073%)
+   * - from the switched capacitor
+     - 0.048 nA rms
+     - 0.044 nA rms
+     - 0.053 nA rms
+   * - from the OTA
+     - 0.18 nA rms
+     - 0.15 nA rms
+     - 0.22 nA rms
+   * - from the diode, filter and mirror
+     - 0.65 nA rms
+     - 0.68 nA rms
+     - 0.62 nA rms
+   * - density at 1 kHz
+     - 2.87 pA/√Hz
+     - 3.15 pA/√Hz
+     - 2.59 pA/√Hz
+   * - density at 100 kHz
+     - 1.02 pA/√Hz
+     - 1.01 pA/√Hz
+     - 1.03 pA/√Hz
+
+The figures come from the model bench of the CI run of commit bb14e80. They
+are an estimate, and no transient or periodic analysis confirms them.
+
+The filter and the mirror set most of the noise. At 1 kHz, in a device
+breakdown run once at typical, the output's own source device and the two
+fingers of the diode made 38% each and the rppd filter segments about 22%.
+Noise from vref and the supply is not included.
+
+10. Layout of the core
+----------------------
+
+The reference core, from the phase switches to the filtered vbp and
+including the OTA, is drawn by layout/core.py from the kit's PCells, which
+layout/devices.py writes inside KLayout. ``make layout`` builds
+build/gds/core.gds, and every whole-circuit bench simulates the core as
+extracted from it.
+
+.. image:: core_layout.png
+   :alt: layout of the reference core
+
+The device rows run from the rppd resistors at the bottom up through the
+thick-oxide PMOS, the OTA's PMOS, its NMOS mirror and second stage, and the
+thick-oxide follower to the phase switches. Each row brings its sources and
+drains to the channel on one side and its gates to the channel on the
+other. In a channel every net has one Metal3 track and each pin drops to it
+on Metal2, and Metal4 spines join the channels and land on the capacitor
+plates. The OTA's input pair and its mirror load are each drawn as two
+halves in the order ABBA, with a tie at the centre and a dummy at each end.
+
+The switched lines keep to the outer edges of every channel, next to the
+device rows, with a vss track between them and the quiet nets in the
+middle, so no phase line, fast or fast_b runs beside d, f1, vbp or tail. The
+diode, filter and tail capacitors and one half of Cx lie over the device
+rows with their bottom plates at vdd or vss. The switched capacitor, the
+other half of Cx and the Miller capacitor lie above the phase channel, so no
+switched line runs under a plate of the switched capacitor or under cz.
+
+`signoff run signoff/core.toml` checks the drawn block. Its figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - KLayout DRC of the kit
+     - no error
+   * - netgen LVS against spice/core.spice and spice/ota.spice
+     - 41 devices and 16 ports match
+   * - area
+     - 44,291 um2 (193 by 229 um)
+   * - extracted wiring capacitance
+     - 1,327 fF
+   * - core_balance, one mirror source copy against Vref·fck·C, switched capacitor as its mean resistor
+     - -0.14 to -0.20% (1% at most)
+   * - latchup_rule, N+ outside a well beyond 20 um of a substrate tie (layout/rules.py)
+     - 0
+   * - wide_space_rule, spaces beside wide Metal1 to TopMetal2 lines (layout/rules.py)
+     - 0
+
+The figures come from the CI run of commit bb14e80, whose
+``signoff run signoff/core.toml`` ended SIGNOFF PASS, and from its rule
+script on the same GDS. Moving the substrate tie from the middle of the
+mirror row to its end (the planted fault tie_out_of_reach) leaves parts of
+four mirror devices beyond 20 um, and latchup_rule reads 4.
