@@ -24,7 +24,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import pudscbias  # noqa: E402
+from model import noise, pudscbias  # noqa: E402
 
 DECKS = ROOT / "benches" / "model"
 
@@ -373,10 +373,6 @@ def block_parameters(context):
 
 def noise_figures(context):
     """Noise estimate of model/noise.py, at the bench's clock."""
-    try:
-        from model import noise
-    except ImportError:
-        return {}
     try:
         parameters = noise.run_blocks(context["dir"], context["header"], context["netlist"])
         return noise.estimate(parameters, context["fclk"])
