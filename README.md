@@ -12,8 +12,10 @@ mode, the phase logic and its flow, the model with its error budget, the noise e
 
 ## 1. Status
 
-The clean-clone CI run of commit bb14e80 (`.ci/run` with an empty HOME, 2026-12-25) exited 0 after 2,623 s on
-eight cores. `signoff run signoff/core.toml` ended SIGNOFF PASS. `signoff run signoff/pudscbias.toml` ended
+The clean-clone CI run of commit 4e61ecd (`.ci/run` with an empty HOME, 2026-12-25) exited 0 after 2,235 s on
+eight cores. Its values table of the sign-off run is the same, row for row, as that of the clean-clone CI run of
+commit bb14e80 (2,623 s), from which the datasheet and the run budget below are taken. In both,
+`signoff run signoff/core.toml` ended SIGNOFF PASS. `signoff run signoff/pudscbias.toml` ended
 SIGNOFF OPEN with 36 of its 38 spec items passed, the rebuilt check of the routed logic passed, and all five planted
 faults were caught:
 
@@ -84,7 +86,9 @@ from the files of its run folder, from the first written to the last.
 | sum | | | | about 17,660 s |
 
 The model bench and the routed phase logic add about 4,000 CPU seconds to the 13,560 of the CI run of commit
-10fba65, so the CI run took 2,623 s against 1,923 s there, above the 30 minutes aimed at. The phases bench grew from
+10fba65, so the CI run took 2,623 s against 1,923 s there, above the 30 minutes aimed at. The CI run of commit
+4e61ecd ran the same benches in 2,235 s and about 15,050 CPU seconds, so the times vary by some 15% from run to
+run. The phases bench grew from
 1,236 to 1,999 CPU seconds with the routed netlist and its 10 MHz start, which no run separated. The output bench's run at typical took
 647 s, 21 s per simulated microsecond. The check of the drawn core (`signoff run signoff/core.toml`: DRC, LVS,
 extraction and the balance bench) takes seconds, and `make layout` and `make flow` take a few seconds and about a
