@@ -765,8 +765,10 @@ capacitor, one for each phase. The current is therefore a train of
 independent charge packets at fck, with a one-sided white density of
 4kT·C·fck, the thermal noise of the mean resistor, and the wideband kT/C
 noise of every sample folds into 0 to fck/2. That density reaches the output
-through the current transfer from x to the output, taken from .ac (unity up
-to about 10 kHz, −3 dB near 80 kHz). The noise of the OTA, the follower, the
+through the current transfer from x to the output, taken from .ac. In the
+typical run of the model bench in the CI run of commit 4e61ecd (extracted
+core) that transfer is 0.98 at 10 kHz, falls by 3 dB near 55 kHz and is 0.08
+at 316 kHz. The noise of the OTA, the follower, the
 diode, the filter resistors and the mirror comes from .noise of the closed
 loop. A deck with one rppd resistor alone checks that the poly resistors
 make 4kTR in .noise, and the estimate fails if they do not.
@@ -809,7 +811,8 @@ The figures come from the model bench of the CI run of commit bb14e80. They
 are an estimate, and no transient or periodic analysis confirms them.
 
 The filter and the mirror set most of the noise. At 1 kHz, in a device
-breakdown run once at typical, the output's own source device and the two
+breakdown run once at typical outside the bench (a trial run on the
+extracted core, before commit bb14e80), the output's own source device and the two
 fingers of the diode made 38% each and the rppd filter segments about 22%.
 Noise from vref and the supply is not included.
 

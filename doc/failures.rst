@@ -362,3 +362,23 @@ flows back to d through the two 306 kOhm filter resistors, and the leakage
 term reads -0.23% against 0.2%. Both rows stay on the pending list. The
 accuracy rows hold with 0.50, 0.75 and 0.14% of error. A larger Cx, or
 thick-oxide source devices, would be the fixes, and neither is in.
+
+22. Injected charge at the sign-off tolerance
+---------------------------------------------
+
+The switch deck of the model integrates the current of the source that
+holds x at 0 V over whole cycles. In the trial runs of the model bench at
+typical, before commit bb14e80, the sign-off reltol of 1e-4 put that charge
+0.18% low, and the model then missed the whole circuit by 0.26%. The deck
+now runs with reltol = 1e-6 and tighter absolute tolerances, and the model
+row reads 0.05 to 0.15% in the CI run of commit bb14e80.
+
+23. Core of the routed phase logic too small for the stock grid
+---------------------------------------------------------------
+
+The 32 cells of the phase logic need little area, but
+the stock power grid of the flow places its TopMetal straps 13.6 um into
+the core, and in the trial runs of the flow a core below about 54 um failed
+in the grid step. The flow now sets a core utilisation of 12%, which gives a
+58 um core in a 94.9 um die, and the 800 fill cells that take the spare
+area are left out of the SPICE netlist.
