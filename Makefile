@@ -46,9 +46,18 @@ layout: setup build/gds/core.gds
 picture: layout
 	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -r layout/picture.py
 
+# The kit's PCell library writes each preprocessed module to
+# $$TMPDIR/NAME_pre.py and deletes it after loading, so two KLayout runs that
+# share /tmp race on those files; each run gets a folder of its own. KLayout
+# exits 0 when that loading fails, so the recipe checks for its output.
 build/layout/devices.gds: layout/devices.py layout/core.py
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd out=$@ -r layout/devices.py
+	rm -f $@
+	tmp=$$(mktemp -d $(CURDIR)/build/layout/pcells.XXXXXX) && \
+	  TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) \
+	    klayout -zz -rd out=$@ -r layout/devices.py; \
+	  rc=$$?; rm -rf $$tmp; test $$rc -eq 0
+	@test -s $@ || { echo "devices: KLayout wrote no $@"; exit 1; }
 
 build/gds/core.gds: build/layout/devices.gds layout/core.py
 	$(PYTHON) layout/core.py --devices build/layout/devices.gds --out $@

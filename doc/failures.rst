@@ -382,3 +382,18 @@ the core, and in the trial runs of the flow a core below about 54 um failed
 in the grid step. The flow now sets a core utilisation of 12%, which gives a
 58 um core in a 94.9 um die, and the 800 fill cells that take the spare
 area are left out of the SPICE netlist.
+
+24. Two fault builds of the layout at once
+------------------------------------------
+
+The project's CI run of commit ffa1263 failed in the planted faults. The
+sign-off command built the two layout faults at the same time, and both
+builds broke in the kit's PCell library. That library writes each
+preprocessed module to the temporary folder as NAME_pre.py and deletes it
+after loading, so two KLayout runs that share /tmp delete each other's
+files. KLayout then exits 0 without writing the device library, and the next
+step fails on the missing file. Here, 22 concurrent runs of layout/devices.py
+sharing /tmp (one round of four and three of six) gave one such failure. 24
+runs in four rounds of six, each with a temporary folder of its own, all
+wrote the whole library. The Makefile now gives each run a folder of its
+own, and fails when KLayout wrote no device library.
