@@ -32,8 +32,8 @@ Xdcas   d      vcas   p      vdd sg13_hv_pmos w=16u l=1u ng=4  ; as Xdcas of the
 * filter and bias lines to the mirror
 * The gate leakage of the mirror returns to d through both filter resistors,
 * so they are copied from the core and their drop counts in the ratio.
-Xr1     d      f1     0      rppd w=0.5u l=600u b=0            ; as Xr1 of the core
-Xr2     f1     vbp    0      rppd w=0.5u l=600u b=0            ; as Xr2 of the core
+Xr1     d      f1     0      rppd w=0.5u l=420u b=0            ; as Xr1 of the core
+Xr2     f1     vbp    0      rppd w=0.5u l=420u b=0            ; as Xr2 of the core
 Rw_vbp  vbp    vbp_m  30                                       ; 200 um line, as the top level
 Rw_vcas vcas   vcas_m 30                                       ; as Rw_vbp
 Cw_vbp  vbp_m  0      30f                                      ; as Rw_vbp

@@ -353,15 +353,70 @@ the counter is set just before the first power-down.
 ----------------------------------------
 
 The model's block runs (model_terms bench, extracted core, clean-clone CI
-run of commit bb14e80) put two terms above their lines of the error budget. In the
-closed-loop core, x at the opening of ph2 lies 3.6 mV above its average at
-typical, so the sampling term reads 0.73%, and 0.92 and 0.54% at slow_cold
-and fast_hot, against 0.5%. The budget assumed Cx of 15 to 20 pF, and Cx is
-14.7 pF. At fast_hot about 250 pA of gate current of the mirror devices
-flows back to d through the two 306 kOhm filter resistors, and the leakage
-term reads -0.23% against 0.2%. Both rows stay on the pending list. The
-accuracy rows hold with 0.50, 0.75 and 0.14% of error. A larger Cx, or
-thick-oxide source devices, would be the fixes, and neither is in.
+run of commit bb14e80) put two terms above their lines of the error budget.
+
+Sampling. In the closed-loop core, x at the opening of ph2 lies 3.6 mV above
+its average at typical, so the sampling term reads 0.73%, and 0.92 and 0.54%
+at slow_cold and fast_hot, against 0.5%. The budget assumed Cx of 15 to
+20 pF, and Cx is 14.7 pF. Three attempts added a third plate to Cx in
+trial copies of the schematic core (model_terms and wake benches at
+slow_cold, where the term is largest; the schematic core read 0.93% there).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cx
+     - sampling at slow_cold
+     - wake at slow_cold
+   * - 18.4 pF
+     - 0.64%
+     - not run
+   * - 20.1 pF
+     - 0.54%
+     - 21 us, peak ratio 1.43
+   * - 22.1 pF
+     - 0.46%
+     - 21 us
+
+The wake limit is 20 us, and the drawn core takes 19 us. A larger Cx raises
+the overshoot of the wake (peak ratio 1.28 on the schematic core), so no Cx
+meets both rows with the present wake. At 22.1 pF the phase margin at
+fast_hot also fell from 72.2 to 58.9 degrees on the schematic. The row stays
+on the pending list with its figures, and the accuracy rows hold with 0.50,
+0.75 and 0.14% of error.
+
+Leakage. At fast_hot about 250 pA of gate current of the mirror devices
+flowed back to d through the two 306 kOhm filter resistors, and the leakage
+term read -0.23% against 0.2%. Three attempts changed the filter in trial
+copies of the schematic core. Each was run with the model_terms bench at
+fast_hot, the wake bench at slow_cold and, for the last two, the output bench
+at fast_hot for the ripple. The schematic core read -0.23%, 19 us and
+0.56% in the same benches.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Filter
+     - leakage at fast_hot
+     - wake at slow_cold
+     - ripple at fast_hot
+   * - 153 kOhm, 4 pF
+     - -0.14%
+     - 20 us
+     - not run
+   * - 153 kOhm, 2 pF
+     - -0.14%
+     - transient stopped at 5.7 us, timestep too small
+     - 1.57%
+   * - 214 kOhm, 2 pF
+     - -0.17%
+     - 19 us
+     - 0.98%
+
+The third is in: both resistors are now 214 kOhm, and the fast-settle paths
+stay at 77 kOhm. The model's filter replica, the ratio bench and the noise
+check of the resistor follow. The figures of the drawn core are in the
+datasheet.
 
 22. Injected charge at the sign-off tolerance
 ---------------------------------------------

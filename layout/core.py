@@ -79,9 +79,9 @@ def cap(name, side, top, bottom):
 # Rows bottom to top. flip puts the gates above the row.
 ROWS = [
     dict(name="resistors", flip=True, well=None, items=[
-        res("Xr1", 50.0, 12, "d", "f1"),          # even counts put both ends at one edge
+        res("Xr1", 35.0, 12, "d", "f1"),          # even counts put both ends at one edge
         res("Xrf1", 37.5, 4, "m1", "f1"),         # 150 um as four segments
-        res("Xr2", 50.0, 12, "f1", "vbp"),
+        res("Xr2", 35.0, 12, "f1", "vbp"),
         res("Xrf2", 37.5, 4, "m2", "vbp"),
         res("Xrt", 13.0, 2, "d", "tail"),
         res("Xamp.Xrz", 37.5, 4, "cz", "gn"),

@@ -8,7 +8,7 @@ noise_passives: filter resistor against 4kTR, drawn capacitor
 
 * one section of the RC filter, driven by a test current
 Itest   0      a      DC 0 AC 1
-Xr      a      0      0      rppd w=0.5u l=600u b=0     ; as Xr1 of the core, 306 kOhm
+Xr      a      0      0      rppd w=0.5u l=420u b=0     ; as Xr1 of the core, 214 kOhm
 
 * replica of the drawn switched capacitor
 Xcrep   crep   0      cap_cmim w=36.5u l=36.5u   ; as Xcsw of the core, 2.0 pF

@@ -36,15 +36,18 @@ Xct     tail   vdd  cap_cmim w=20u l=20u                      ; 0.6 pF, pole nea
 
 * two RC sections to vbp
 * Small capacitors with long resistors, because every farad here also hangs on
-* d through 1/gm of the diode and slows its settling.
-Xr1     d      f1   vss rppd w=0.5u l=600u b=0                ; 306 kOhm
-Xc1     f1     vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF, pole near 260 kHz
-Xr2     f1     vbp  vss rppd w=0.5u l=600u b=0                ; 306 kOhm, as Xr1
+* d through 1/gm of the diode and slows its settling. The gate current of the
+* mirror sources returns to d through both resistors and lifts vbp above d;
+* at 214 kOhm each, the clock ripple at vbp stays near half its limit.
+Xr1     d      f1   vss rppd w=0.5u l=420u b=0                ; 214 kOhm, 250 pA at fast_hot drops 0.11 mV over both
+Xc1     f1     vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF, pole near 370 kHz
+Xr2     f1     vbp  vss rppd w=0.5u l=420u b=0                ; as Xr1
 Xc2     vbp    vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF plus 1 pF of mirror gates
 
 * fast-settle paths across the resistors
-* Each path is a quarter of its resistor, so vbp follows the mean of d four
-* times faster while fast is high but never takes a sample of its ripple.
+* Each 77 kOhm path lies across a 214 kOhm resistor, so vbp follows the mean
+* of d nearly four times faster while fast is high but never takes a sample
+* of its ripple.
 * The complementary switch halves cancel most of their own charge. No
 * shorted dummies are used, because the kit's device model with drain tied
 * to source stops the transient simulator at every fast edge.
@@ -55,7 +58,7 @@ Xf1_n   d      fast   m1 vss sg13_lv_nmos w=2u l=0.13u ng=1   ; same width as th
 Xrf1    m1     f1   vss rppd w=0.5u l=150u b=0                ; 77 kOhm
 Xf2_p   f1     fast_b m2 vdd sg13_lv_pmos w=2u l=0.13u ng=1   ; as Xf1_p
 Xf2_n   f1     fast   m2 vss sg13_lv_nmos w=2u l=0.13u ng=1   ; as Xf1_n
-Xrf2    m2     vbp  vss rppd w=0.5u l=150u b=0                ; 77 kOhm, a quarter of Xr2
+Xrf2    m2     vbp  vss rppd w=0.5u l=150u b=0                ; as Xrf1
 
 * power-down
 Xpd_d   d      en   vdd  vdd sg13_hv_pmos w=0.3u l=0.45u ng=1  ; thick oxide, a thin one leaks 0.2 nA into the filter at fast_hot

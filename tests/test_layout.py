@@ -41,7 +41,7 @@ def test_switched_lines_at_the_outer_edges():
 def test_every_pcell_variant_once():
     names = [name for name, _, _ in core.pcell_list()]
     assert len(names) == len(set(names))
-    assert "cmim_36p5u" in names and "rppd_l50u_s12" in names
+    assert "cmim_36p5u" in names and "rppd_l35u_s12" in names
 
 
 # ------------------------------------------------------------------------------

@@ -66,7 +66,7 @@ Xc_sw   c_sw   0      cap_cmim w=36.5u l=36.5u                 ; as Xcsw of the 
 Vc_sw   c_sw   0      DC 0 AC 1
 
 * replica of one filter resistor, 1 V across
-Xr_f    r_f    0      0      rppd w=0.5u l=600u b=0            ; as Xr1 of the core
+Xr_f    r_f    0      0      rppd w=0.5u l=420u b=0            ; as Xr1 of the core
 Vr_f    r_f    0      1
 
 .control
