@@ -29,8 +29,8 @@ the top-plate charge injection is not sampled.
 
 On wake the start-up pulls d towards the diode's operating point and lifts
 the OTA's output off vss until a replica of the follower carries current. The
-phase logic then holds fast for 15 clock cycles, which puts a quarter of
-each RC resistor across it while the loop settles.
+phase logic then holds fast for 15 clock cycles, which puts a 77 kOhm path
+across each 214 kOhm resistor of the RC sections while the loop settles.
 
 ::
 
@@ -148,10 +148,11 @@ CI and reported in the crossing runs document.
 -----------------------------
 
 Every figure in this section comes from the clean-clone CI run of commit
-bb14e80 (``.ci/run`` with an empty HOME, 2026-12-25, 2,623 s on eight
-cores), in which ``signoff run signoff/pudscbias.toml`` ended SIGNOFF OPEN
-with two project rows of the model's error terms on the pending list
-(section 8) and ``signoff run signoff/core.toml`` ended SIGNOFF PASS. The
+b5f010a (``.ci/run`` with an empty HOME, 2026-12-25, 2,732 s on eight cores
+that it shared with two runs of the model sweep), in which
+``signoff run signoff/pudscbias.toml`` ended SIGNOFF OPEN with one project
+row of the model's error terms on the pending list (section 8) and
+``signoff run signoff/core.toml`` ended SIGNOFF PASS. The
 core is drawn and every whole-circuit figure comes from the core as
 extracted from its layout, with the other blocks (enable, sleep, phases,
 startup, mirror and the pad cell) as schematic. The phase logic is the
@@ -173,31 +174,31 @@ The rows of the specification are listed first.
    * - function_typical, each output
      - extracted core
      - 0.97 to 1.03 uA
-     - 1.00809 uA
+     - 1.00802 uA
      - not judged
      - not judged
    * - accuracy, worst output against the corner's Vref·fck·C
      - extracted core
      - 3% at most
-     - 0.497%
-     - 0.749%
-     - 0.143%
+     - 0.489%
+     - 0.682%
+     - 0.178%
    * - line, 1.14 to 1.26 V
      - extracted core
      - 1% at most
-     - 0.127%
-     - 0.210%
-     - 0.093%
+     - 0.071%
+     - 0.116%
+     - 0.054%
    * - ripple, peak to peak over the mean
      - extracted core
      - 2% at most
-     - 0.428%
-     - 0.407%
-     - 0.440%
+     - 0.835%
+     - 0.831%
+     - 0.822%
    * - wake, pd falling to within 1%
      - extracted core
      - 20 us at most
-     - 18 us
+     - 17 us
      - 19 us
      - 17 us
    * - supply
@@ -215,21 +216,21 @@ The rows of the specification are listed first.
    * - stability, phase margin, worse switch state
      - extracted core
      - 55 deg at least
-     - 78.8 deg
+     - 78.5 deg
      - 86.5 deg
-     - 70.7 deg
+     - 70.2 deg
    * - startup, end of the supply ramp to within 1%
      - extracted core
      - 50 us at most
-     - 17 us
-     - 19 us
      - 15 us
+     - 18 us
+     - 13 us
    * - model, model against transistors at 1 MHz
      - model, extracted core
      - 1% at most
-     - 0.079%
-     - 0.153%
-     - 0.048%
+     - 0.039%
+     - 0.065%
+     - 0.025%
 
 The project's own rows follow. They hold the budgets of the design and the
 conditions that the specification's rows rest on.
@@ -259,27 +260,27 @@ conditions that the specification's rows rest on.
    * - accuracy_duty, clk duty 45% / 55%
      - extracted core
      - 3% at most
-     - 1.051 / 0.119%
-     - 1.269 / 0.157%
-     - 0.717 / 0.480%
+     - 1.042 / 0.123%
+     - 1.197 / 0.094%
+     - 0.752 / 0.444%
    * - accuracy_mismatch, mean plus 3 sigma of 30 samples
      - extracted core
      - 3% at most
-     - 2.08%
+     - 2.56%
      - not judged
      - not judged
    * - wake_final, settled current after wake
      - extracted core
      - 3% at most
-     - 0.53%
-     - 0.79%
-     - 0.17%
+     - 0.51%
+     - 0.71%
+     - 0.19%
    * - startup_final, settled current after the ramp
      - extracted core
      - 3% at most
      - 0.48%
-     - 0.78%
-     - 0.12%
+     - 0.68%
+     - 0.16%
    * - wake_fast, fast after wake
      - extracted core
      - 14 to 15.5 us
@@ -307,9 +308,9 @@ conditions that the specification's rows rest on.
    * - mirror_ratio, each output against the diode
      - schematic
      - 0.3% at most
-     - 0.088%
-     - 0.050%
-     - 0.179%
+     - 0.064%
+     - 0.036%
+     - 0.130%
    * - nonoverlap
      - schematic, routed logic
      - 0.5 ns at least
@@ -343,21 +344,29 @@ conditions that the specification's rows rest on.
    * - core_balance (core configuration)
      - extracted core
      - -1 to 1%
-     - -0.136%
-     - -0.135%
-     - -0.201%
+     - -0.130%
+     - -0.132%
+     - -0.185%
 
-Against the core as schematic (sign-off run of commit bfb196d), the
-extracted core adds about 0.1% to the accuracy at every corner. The
-extracted netlist holds 3.6 fF from the top to the bottom plate of the
-switched capacitor, in parallel with C, which is worth 0.18%. No run
-separated it from the other parasitics. The error at duty 45% exceeds that
+In the CI run of commit bb14e80, with 306 kOhm filter resistors, the
+extracted core added about 0.1% to the accuracy at every corner against the
+core as schematic (sign-off run of commit bfb196d). The
+extracted netlist of that run held 3.6 fF from the top to the bottom plate
+of the switched capacitor, in parallel with C, which is worth 0.18%, and
+that of commit b5f010a holds 3.7 fF. No run separated it from the other
+parasitics. The error at duty 45% exceeds that
 at 55%, because x at the opening of ph2 lies further above its average when
 ph2 is short. The model bench's loop runs at typical put that sampling term
 at 1.27, 0.73 and 0.13% for duty 0.45, 0.5 and 0.55 (section 8).
 
+accuracy_mismatch rose from 2.08% in the CI run of commit bb14e80 to 2.56%.
+Its 30 samples drew other device values once the extracted netlist changed
+with the filter resistors, and the first eight samples of the two runs are
+unrelated. The mean of the error stayed at 0.92 to 0.94%, and its sigma
+rose from 0.38 to 0.54%. No run separated chance from cause.
+
 The output current against the supply is plotted below, from the line bench
-of the same run.
+of the CI run of commit b5f010a.
 
 .. image:: supply.png
    :alt: change of each output from 1.14 to 1.26 V at every corner
@@ -379,7 +388,7 @@ towards the diode's operating point and lifts gn off vss. It lets go once an
 eighth-size replica of the follower carries current, which its own pull on
 d cannot create. The settle counter releases on the first falling clock
 edge after ready and holds fast for 15 rising edges, and while fast is high
-each RC section of the filter is bypassed by a quarter of its resistor.
+each 214 kOhm resistor of the filter is bypassed by a 77 kOhm path.
 
 The wake and start-up figures of the same CI run are listed below. The wake
 is timed from pd falling and the start-up from the end of a 20 us supply
@@ -394,20 +403,20 @@ ramp, each to the end of the last clock cycle whose average lies more than
      - slow_cold
      - fast_hot
    * - wake to within 1%
-     - 18 us
+     - 17 us
      - 19 us
      - 17 us
    * - start-up to within 1%
-     - 17 us
-     - 19 us
      - 15 us
+     - 18 us
+     - 13 us
    * - fast after release, wake and start-up
      - 14.5 us
      - 14.5 us
      - 14.5 us
    * - highest output over final on wake (peak_ratio)
      - 1.23
-     - 1.27
+     - 1.28
      - 1.22
    * - lowest x on wake and on start-up
      - -0.15 V, -0.22 V
@@ -467,7 +476,7 @@ decode is listed below.
 
 The testpad bench holds the pad current to its internal branch with the pad
 held at 0.3 and 0.9 V by the tester through 1 kOhm (stretch row pad_match,
-section 4). The worst match in the CI run of commit bb14e80 is 0.265% at
+section 4). The worst match in the CI run of commit b5f010a is 0.265% at
 fast_hot with the pad at 0.3 V. The whole-circuit benches run with the test
 mode off and the pad cell attached.
 
@@ -532,8 +541,8 @@ worst setup slack. The results are listed below.
      - 32 (5 flip-flops, 3 clock buffers, 2 hold buffers)
      - none
 
-The figures come from the CI run of commit bb14e80, in which the flow took
-61 s on one thread. The planted fault fast_one_short, which lets fast fall
+The figures come from the CI run of commit b5f010a, in which the flow took
+54 s on one thread. The planted fault fast_one_short, which lets fast fall
 one clock cycle early, is caught by the logic testbench with 30 misses.
 
 8. Model of the output current
@@ -608,7 +617,7 @@ block runs alone, and each is held by a row to its line of the error budget.
 
 The model against the transistors and the terms of the model at each corner
 are listed below, from the model and model_terms benches of the CI run of
-commit bb14e80. The currents are those of output 1. All four outputs read
+commit b5f010a. The currents are those of output 1. All four outputs read
 the same to the printed digits.
 
 .. list-table::
@@ -623,21 +632,21 @@ the same to the printed digits.
      - 1.10285 uA
      - 0.90338 uA
    * - model
-     - 1.00729 uA
-     - 1.10942 uA
-     - 0.90424 uA
+     - 1.00762 uA
+     - 1.10966 uA
+     - 0.90477 uA
    * - transistors, whole circuit
-     - 1.00809 uA
-     - 1.11112 uA
-     - 0.90468 uA
+     - 1.00802 uA
+     - 1.11038 uA
+     - 0.90500 uA
    * - model against transistors (row model, 1% at most)
-     - 0.079%
-     - 0.153%
-     - 0.048%
+     - 0.039%
+     - 0.065%
+     - 0.025%
    * - x at the ph2 opening, mean of x
-     - 2.93 mV, -0.71 mV
-     - 3.75 mV, -0.86 mV
-     - 2.07 mV, -0.64 mV
+     - 2.94 mV, -0.70 mV
+     - 3.76 mV, -0.86 mV
+     - 2.07 mV, -0.63 mV
    * - OTA alone, offset and gain
      - -0.024 mV, 64.1 dB
      - -0.027 mV, 64.9 dB
@@ -647,12 +656,14 @@ the same to the printed digits.
      - 39, 5, 46 pA
      - 213, 30, 248 pA
 
-Each term is held by a row to its line of the error budget. Two rows miss
-their lines and stand on the pending list: the sampling term at every
-corner, because Cx is 14.7 pF against the 15 to 20 pF that the budget
-assumes, and the leakage term at fast_hot, where the mirror's gate current
-flows back to d through the filter resistors. The sum of the terms still
-leaves the accuracy rows at 0.50, 0.75 and 0.14% against 3%.
+Each term is held by a row to its line of the error budget. The sampling
+term misses its line at every corner and stands on the pending list,
+because Cx is 14.7 pF against the 15 to 20 pF that the budget assumes. Trial
+runs with a larger Cx met the line only where the wake at slow_cold took
+21 us (failure note 21). The leakage term met its line once the filter
+resistors were cut from 306 to 214 kOhm, which doubled the ripple to about
+0.83%. The sum of the terms leaves the accuracy rows at 0.49, 0.68 and 0.18%
+against 3%.
 
 .. list-table::
    :header-rows: 1
@@ -668,38 +679,38 @@ leaves the accuracy rows at 0.50, 0.75 and 0.14% against 3%.
      - extracted core
      - -0.5 to 0.5%
      - +0.728%
-     - +0.924%
+     - +0.925%
      - +0.541%
    * - model_ota
      - extracted core
      - -0.2 to 0.2%
-     - -0.142%
-     - -0.147%
-     - -0.186%
+     - -0.141%
+     - -0.146%
+     - -0.184%
    * - model_injection
      - extracted core
      - -0.05 to 0.05%
-     - +0.040%
-     - +0.041%
-     - +0.023%
+     - +0.046%
+     - +0.046%
+     - +0.029%
    * - model_averaging
      - extracted core
      - -0.3 to 0.3%
-     - -0.107%
-     - -0.173%
-     - -0.064%
+     - -0.106%
+     - -0.172%
+     - -0.063%
    * - model_mirror
      - extracted core
      - -0.3 to 0.3%
-     - +0.003%
+     - +0.002%
      - +0.005%
-     - +0.007%
+     - +0.006%
    * - model_leakage
      - extracted core
      - -0.2 to 0.2%
-     - -0.104%
-     - -0.053%
-     - -0.226%
+     - -0.079%
+     - -0.040%
+     - -0.175%
 
 Two planted faults move the OTA term. second_stage_width draws the OTA's
 second stage at twice the width of its mirror load in the schematic and the
@@ -720,30 +731,28 @@ lists output 1 of each point. All four outputs agree to the printed digits.
      - Transistors
      - Difference
    * - 0.5 MHz, duty 0.5
-     - 0.50356 uA
-     - 0.50364 uA
-     - 0.017%
+     - 0.50373 uA
+     - 0.50379 uA
+     - 0.013%
    * - 1 MHz, duty 0.5
-     - 1.00729 uA
-     - 1.00811 uA
-     - 0.081%
+     - 1.00762 uA
+     - 1.00802 uA
+     - 0.039%
    * - 2 MHz, duty 0.5
-     - 2.01474 uA
-     - 2.01384 uA
+     - 2.01541 uA
+     - 2.01450 uA
      - 0.045%
    * - 1 MHz, duty 0.45
-     - 1.01271 uA
-     - 1.01367 uA
-     - 0.094%
+     - 1.01304 uA
+     - 1.01356 uA
+     - 0.051%
    * - 1 MHz, duty 0.55
-     - 1.00128 uA
-     - 1.00194 uA
-     - 0.066%
+     - 1.00162 uA
+     - 1.00187 uA
+     - 0.025%
 
-The sweep was run once, in a trial configuration on commit c93f097 with the
-model bench added, before the routed phase logic replaced the hand-written
-counter. Its 1 MHz point agrees with the CI run of commit bb14e80 within
-0.002%. Every point lies within 1% of the transistors.
+The sweep was run once on commit b5f010a, at the same time as its CI run. Its 1 MHz point reads the same currents as the CI run. Every point lies
+within 0.06% of the transistors, against the 1% of the model row.
 
 .. image:: clock.png
    :alt: output current against clock frequency and duty, transistors and model
@@ -766,8 +775,8 @@ independent charge packets at fck, with a one-sided white density of
 4kT·C·fck, the thermal noise of the mean resistor, and the wideband kT/C
 noise of every sample folds into 0 to fck/2. That density reaches the output
 through the current transfer from x to the output, taken from .ac. In the
-typical run of the model bench in the CI run of commit 4e61ecd (extracted
-core) that transfer is 0.98 at 10 kHz, falls by 3 dB near 55 kHz and is 0.08
+typical run of the model bench in the CI run of commit b5f010a (extracted
+core) that transfer is 0.99 at 10 kHz, falls by 3 dB near 70 kHz and is 0.12
 at 316 kHz. The noise of the OTA, the follower, the
 diode, the filter resistors and the mirror comes from .noise of the closed
 loop. A deck with one rppd resistor alone checks that the poly resistors
@@ -783,36 +792,36 @@ The figures below are for one output, integrated from 0.1 Hz to fck/2.
      - slow_cold
      - fast_hot
    * - output noise, 0.1 Hz to fck/2
-     - 0.68 nA rms (0.068%)
-     - 0.70 nA rms (0.063%)
-     - 0.66 nA rms (0.073%)
+     - 0.69 nA rms (0.068%)
+     - 0.70 nA rms (0.064%)
+     - 0.67 nA rms (0.075%)
    * - from the switched capacitor
-     - 0.048 nA rms
-     - 0.044 nA rms
-     - 0.053 nA rms
+     - 0.054 nA rms
+     - 0.050 nA rms
+     - 0.059 nA rms
    * - from the OTA
-     - 0.18 nA rms
-     - 0.15 nA rms
      - 0.22 nA rms
+     - 0.19 nA rms
+     - 0.26 nA rms
    * - from the diode, filter and mirror
      - 0.65 nA rms
-     - 0.68 nA rms
+     - 0.67 nA rms
      - 0.62 nA rms
    * - density at 1 kHz
-     - 2.87 pA/√Hz
-     - 3.15 pA/√Hz
-     - 2.59 pA/√Hz
+     - 2.78 pA/√Hz
+     - 3.04 pA/√Hz
+     - 2.51 pA/√Hz
    * - density at 100 kHz
-     - 1.02 pA/√Hz
-     - 1.01 pA/√Hz
-     - 1.03 pA/√Hz
+     - 1.07 pA/√Hz
+     - 1.07 pA/√Hz
+     - 1.09 pA/√Hz
 
-The figures come from the model bench of the CI run of commit bb14e80. They
+The figures come from the model bench of the CI run of commit b5f010a. They
 are an estimate, and no transient or periodic analysis confirms them.
 
 The filter and the mirror set most of the noise. At 1 kHz, in a device
 breakdown run once at typical outside the bench (a trial run on the
-extracted core, before commit bb14e80), the output's own source device and the two
+extracted core, before commit bb14e80, with 306 kOhm filter resistors), the output's own source device and the two
 fingers of the diode made 38% each and the rppd filter segments about 22%.
 Noise from vref and the supply is not included.
 
@@ -860,15 +869,15 @@ listed below.
    * - area
      - 44,291 um2 (193 by 229 um)
    * - extracted wiring capacitance
-     - 1,327 fF
+     - 1,288 fF
    * - core_balance, one mirror source copy against Vref·fck·C, switched capacitor as its mean resistor
-     - -0.14 to -0.20% (1% at most)
+     - -0.13 to -0.19% (1% at most)
    * - latchup_rule, N+ outside a well beyond 20 um of a substrate tie (layout/rules.py)
      - 0
    * - wide_space_rule, spaces beside wide Metal1 to TopMetal2 lines (layout/rules.py)
      - 0
 
-The figures come from the CI run of commit bb14e80, whose
+The figures come from the CI run of commit b5f010a, whose
 ``signoff run signoff/core.toml`` ended SIGNOFF PASS, and from its rule
 script on the same GDS. Moving the substrate tie from the middle of the
 mirror row to its end (the planted fault tie_out_of_reach) leaves parts of

@@ -47,8 +47,8 @@ fewer.
    * - R4
      - Three filter poles cannot settle within the wake limit.
      - blocks wake
-     - The settle counter holds fast for 12 cycles and bypasses each RC
-       resistor with a quarter of its value; rppd resistors.
+     - The settle counter holds fast for 15 cycles and bypasses each
+       214 kOhm RC resistor with a 77 kOhm path; rppd resistors.
      - wake bench, ripple_pct at fast_hot in the output bench
    * - R5
      - vcas at vdd in power-down turns off the diode's cascode, so d and x

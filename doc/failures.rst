@@ -415,8 +415,10 @@ at fast_hot for the ripple. The schematic core read -0.23%, 19 us and
 
 The third is in: both resistors are now 214 kOhm, and the fast-settle paths
 stay at 77 kOhm. The model's filter replica, the ratio bench and the noise
-check of the resistor follow. The figures of the drawn core are in the
-datasheet.
+check of the resistor follow. In the clean-clone CI run of commit b5f010a
+(extracted core), the leakage term reads -0.08, -0.04 and -0.17% at typical,
+slow_cold and fast_hot, the ripple 0.82 to 0.84%, and the wake 17, 19 and
+17 us.
 
 22. Injected charge at the sign-off tolerance
 ---------------------------------------------

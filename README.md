@@ -12,25 +12,32 @@ mode, the phase logic and its flow, the model with its error budget, the noise e
 
 ## 1. Status
 
-The clean-clone CI run of commit 4e61ecd (`.ci/run` with an empty HOME, 2026-12-25) exited 0 after 2,235 s on
-eight cores. Its values table of the sign-off run is the same, row for row, as that of the clean-clone CI run of
-commit bb14e80 (2,623 s), from which the datasheet and the run budget below are taken. In both,
-`signoff run signoff/core.toml` ended SIGNOFF PASS. `signoff run signoff/pudscbias.toml` ended
-SIGNOFF OPEN with 36 of its 38 spec items passed, the rebuilt check of the routed logic passed, and all five planted
-faults were caught:
+The clean-clone CI run of commit b5f010a (`.ci/run` with an empty HOME, 2026-12-25) exited 0 after 2,732 s on
+eight cores, which it shared with the two runs of `make sweep`. The datasheet's figures and plots come from it.
+`signoff run signoff/core.toml` ended SIGNOFF PASS. `signoff run signoff/pudscbias.toml` ended SIGNOFF OPEN with
+37 of its 38 spec items passed, the rebuilt check of the routed logic passed, and all five planted faults were
+caught:
 
 | Planted fault | Kind | Caught by |
 |---|---|---|
-| mirror_source_length, one source device of the mirror at L = 4 um | circuit | mirror_ratio, 23.7% at fast_hot |
+| mirror_source_length, one source device of the mirror at L = 4 um | circuit | mirror_ratio, 23.8% at fast_hot |
 | second_stage_width, the OTA's second stage drawn at twice its mirror width | circuit, moves the model | model_ota, -0.30 to -0.63% |
 | ota_pair_width, one half of an OTA input device drawn narrower | layout, moves the model | model_ota, 0.91 to 0.99% |
 | tie_out_of_reach, the mirror row's substrate tie moved to its end | layout | latchup_rule, 4 |
 | fast_one_short, fast decoded one clock cycle short | logic | logic_bench, 30 misses |
 
-The two open rows hold terms of the model to their lines of the error budget, and both stand in signoff/pending
-with their figures. The sampling of x at the opening of ph2 reads 0.73, 0.92 and 0.54% at typical, slow_cold and
-fast_hot against 0.5%, because Cx is 14.7 pF where the budget assumes 15 to 20 pF. The leakage term reads -0.23%
-at fast_hot against 0.2%. Every row of the specification is met, the accuracy at 0.50, 0.75 and 0.14% against 3%.
+The open row holds the sampling term of the model to its line of the error budget, and it stands in
+signoff/pending with its figures. x at the opening of ph2 lies above its average, and the term reads 0.73, 0.92
+and 0.54% at typical, slow_cold and fast_hot against 0.5%, because Cx is 14.7 pF where the budget assumes 15 to
+20 pF. Three attempts with a larger Cx on the schematic core either missed the line or made the wake at slow_cold
+21 us against 20 (doc/failures.rst, note 21). The leakage term now meets its line, at -0.17% at fast_hot, since
+the filter resistors were cut from 306 to 214 kOhm, and the ripple rose from about 0.43 to 0.83% against 2%.
+Every row of the specification is met, the accuracy at 0.49, 0.68 and 0.18% against 3%.
+
+The project's CI failed on commit ffa1263, because the sign-off command built two layout faults at once and
+the kit's PCell loading of one deleted the temporary files of the other (doc/failures.rst, note 24). Each
+KLayout run now has a temporary folder of its own, and the clean-clone CI run of commit d3efdd6, which made
+that change alone, exited 0 after 1,956 s with a values table the same, row for row, as that of commit 4e61ecd.
 
 At slow_cold the operating points of the output, line, wake, startup, loop and phases benches converge only
 through ngspice's transient operating point, after gmin and source stepping fail (doc/failures.rst, note 18). The
@@ -85,6 +92,8 @@ from the files of its run folder, from the first written to the last.
 | five planted faults | their rows, GDS rebuilt where the layout moves | | | 147 s of wall time |
 | sum | | | | about 17,660 s |
 
+The table was not remade from the CI run of commit b5f010a: its runs shared the cores with `make sweep`, and
+its only change to the circuit, the length of the filter resistors, leaves every bench's record as it was.
 The model bench and the routed phase logic add about 4,000 CPU seconds to the 13,560 of the CI run of commit
 10fba65, so the CI run took 2,623 s against 1,923 s there, above the 30 minutes aimed at. The CI run of commit
 4e61ecd ran the same benches in 2,235 s and about 15,050 CPU seconds, so the times vary by some 15% from run to
