@@ -378,12 +378,13 @@ slow_cold, where the term is largest; the schematic core read 0.93% there).
      - 0.46%
      - 21 us
 
-The wake limit is 20 us, and the drawn core takes 19 us. A larger Cx raises
-the overshoot of the wake (peak ratio 1.28 on the schematic core), so no Cx
-meets both rows with the present wake. At 22.1 pF the phase margin at
-fast_hot also fell from 72.2 to 58.9 degrees on the schematic. The row stays
-on the pending list with its figures, and the accuracy rows hold with 0.50,
-0.75 and 0.14% of error.
+The wake limit is 20 us, and the drawn core takes 19 us at slow_cold. At
+20.1 pF the wake's overshoot rose to a peak ratio of 1.43, against 1.28 on
+the schematic core, and none of the three values met both rows. At 22.1 pF
+the phase margin at fast_hot also fell from 72.2 to 58.9 degrees on the
+schematic. The row stays on the pending list with its figures, and the
+accuracy rows hold with 0.49, 0.68 and 0.18% of error in the clean-clone CI
+run of commit b5f010a (extracted core).
 
 Leakage. At fast_hot about 250 pA of gate current of the mirror devices
 flowed back to d through the two 306 kOhm filter resistors, and the leakage
@@ -414,8 +415,8 @@ at fast_hot for the ripple. The schematic core read -0.23%, 19 us and
      - 0.98%
 
 The third is in: both resistors are now 214 kOhm, and the fast-settle paths
-stay at 77 kOhm. The model's filter replica, the ratio bench and the noise
-check of the resistor follow. In the clean-clone CI run of commit b5f010a
+stay at 77 kOhm. The model's filter replica, the ratio bench, the release
+bench's stand-in and the noise check of the resistor follow. In the clean-clone CI run of commit b5f010a
 (extracted core), the leakage term reads -0.08, -0.04 and -0.17% at typical,
 slow_cold and fast_hot, the ripple 0.82 to 0.84%, and the wake 17, 19 and
 17 us.
@@ -444,8 +445,9 @@ area are left out of the SPICE netlist.
 ------------------------------------------
 
 The project's CI run of commit ffa1263 failed in the planted faults. The
-sign-off command built the two layout faults at the same time, and both
-builds broke in the kit's PCell library. That library writes each
+sign-off command built the two layout faults at the same time. One build
+stopped in the kit's PCell library, and the other in layout/core.py, the
+step after KLayout. The PCell library writes each
 preprocessed module to the temporary folder as NAME_pre.py and deletes it
 after loading, so two KLayout runs that share /tmp delete each other's
 files. KLayout then exits 0 without writing the device library, and the next

@@ -38,7 +38,8 @@ Xct     tail   vdd  cap_cmim w=20u l=20u                      ; 0.6 pF, pole nea
 * Small capacitors with long resistors, because every farad here also hangs on
 * d through 1/gm of the diode and slows its settling. The gate current of the
 * mirror sources returns to d through both resistors and lifts vbp above d;
-* at 214 kOhm each, the clock ripple at vbp stays near half its limit.
+* at 214 kOhm each, the clock ripple of the outputs stays under half of its
+* 2% limit.
 Xr1     d      f1   vss rppd w=0.5u l=420u b=0                ; 214 kOhm, 250 pA at fast_hot drops 0.11 mV over both
 Xc1     f1     vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF, pole near 370 kHz
 Xr2     f1     vbp  vss rppd w=0.5u l=420u b=0                ; as Xr1

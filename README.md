@@ -31,8 +31,9 @@ signoff/pending with its figures. x at the opening of ph2 lies above its average
 and 0.54% at typical, slow_cold and fast_hot against 0.5%, because Cx is 14.7 pF where the budget assumes 15 to
 20 pF. Three attempts with a larger Cx on the schematic core either missed the line or made the wake at slow_cold
 21 us against 20 (doc/failures.rst, note 21). The leakage term now meets its line, at -0.17% at fast_hot, since
-the filter resistors were cut from 306 to 214 kOhm, and the ripple rose from about 0.43 to 0.83% against 2%.
-Every row of the specification is met, the accuracy at 0.49, 0.68 and 0.18% against 3%.
+the filter resistors were cut from 306 to 214 kOhm, and the ripple rose from about 0.43 to 0.83% against 2%. Every
+row of the specification is met, the accuracy at 0.49, 0.68 and 0.18% against 3%. These figures, like the term
+figures above, come from the CI run of commit b5f010a with the core extracted from its layout.
 
 The project's CI failed on commit ffa1263, because the sign-off command built two layout faults at once and
 the kit's PCell loading of one deleted the temporary files of the other (doc/failures.rst, note 24). Each
@@ -92,8 +93,10 @@ from the files of its run folder, from the first written to the last.
 | five planted faults | their rows, GDS rebuilt where the layout moves | | | 147 s of wall time |
 | sum | | | | about 17,660 s |
 
-The table was not remade from the CI run of commit b5f010a: its runs shared the cores with `make sweep`, and
-its only change to the circuit, the length of the filter resistors, leaves every bench's record as it was.
+The table was not remade from the clean-clone CI run of commit b5f010a: its runs shared the cores with
+`make sweep`, and its only change to the circuit, the length of the filter resistors, leaves every bench's record
+as it was. That run took 2,732 s, under an hour but above the 30 minutes aimed at. The clean-clone CI run of commit
+d3efdd6, alone on the machine with the 306 kOhm resistors, took 1,956 s.
 The model bench and the routed phase logic add about 4,000 CPU seconds to the 13,560 of the CI run of commit
 10fba65, so the CI run took 2,623 s against 1,923 s there, above the 30 minutes aimed at. The CI run of commit
 4e61ecd ran the same benches in 2,235 s and about 15,050 CPU seconds, so the times vary by some 15% from run to
