@@ -37,38 +37,56 @@ sizing: tables
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# core layout: the kit's PCells inside KLayout, then placement and wiring
+# drawn blocks: the kit's PCells inside KLayout, then placement and wiring by
+# each block's own script
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := core mirror startup
 
-layout: setup build/gds/core.gds
+layout: setup $(DRAWN:%=build/gds/%.gds) build/gds/analog.gds
 
-# picture of the core for the documents, committed
+# pictures of the drawn blocks for the documents, committed
+PICTURES := core mirror startup analog
+
 picture: layout
-	klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -r layout/picture.py
+	for block in $(PICTURES); do \
+	  klayout -zz -rd gds=build/gds/$$block.gds -rd png=doc/$${block}_layout.png -r layout/picture.py || exit 1; \
+	done
 
 # The kit's PCell library writes each preprocessed module to
 # $$TMPDIR/NAME_pre.py and deletes it after loading, so two KLayout runs that
 # share /tmp race on those files; each run gets a folder of its own. KLayout
 # exits 0 when that loading fails, so the recipe checks for its output.
-build/layout/devices.gds: layout/devices.py layout/core.py
+build/layout/%_devices.gds: layout/devices.py layout/%.py layout/common.py
 	mkdir -p build/layout
 	rm -f $@
 	tmp=$$(mktemp -d $(CURDIR)/build/layout/pcells.XXXXXX) && \
 	  TMPDIR=$$tmp KLAYOUT_PATH=$(KLAYOUT_PATH) \
-	    klayout -zz -rd out=$@ -r layout/devices.py; \
+	    klayout -zz -rd block=$* -rd out=$@ -r layout/devices.py; \
 	  rc=$$?; rm -rf $$tmp; test $$rc -eq 0
 	@test -s $@ || { echo "devices: KLayout wrote no $@"; exit 1; }
 
-build/gds/core.gds: build/layout/devices.gds layout/core.py
-	$(PYTHON) layout/core.py --devices build/layout/devices.gds --out $@
+# kept, so a rebuilt script does not rerun KLayout
+.PRECIOUS: build/layout/%_devices.gds
+
+build/gds/%.gds: build/layout/%_devices.gds layout/%.py layout/common.py
+	$(PYTHON) layout/$*.py --devices $< --out $@
+
+# core, start-up and mirror placed as cells, with the route between them;
+# analog has no devices of its own, so the pattern rule above does not fit
+build/gds/analog.gds: $(DRAWN:%=build/gds/%.gds) layout/analog.py layout/common.py
+	$(PYTHON) layout/analog.py --out $@
 
 # phase logic through the stock OpenROAD flow; the sign-off run compares its
 # netlist with spice/phases_logic.spice
 flow:
 	$(PYTHON) flow/run.py build/flow
 
+# each drawn block alone, the drawn analog block, then the whole circuit
 signoff: layout flow
 	signoff run signoff/core.toml
+	signoff run signoff/mirror.toml
+	signoff run signoff/startup.toml
+	signoff run signoff/analog.toml
 	signoff run signoff/pudscbias.toml
 	@echo "signoff/pending:"
 	@cat signoff/pending

@@ -1,4 +1,4 @@
-balance: extracted core alone, a copy of one mirror source against vref*fck*C
+balance: extracted core with the mirror's diode, a source copy against vref*fck*C
 * ------------------------------------------------------------------------------
 * balance.sp   core loop at DC, switched capacitor as its mean
 * ------------------------------------------------------------------------------
@@ -26,7 +26,12 @@ Rph2d   low_s  ph2d   1k                                       ; as Rph1
 Rfast   low_s  fast   1k                                       ; as Rph1
 
 * core with fb tied to x
-Xcore   vdd 0 vref ph1 ph1d ph2 ph2d en en_b fast x x gn d vcas vbp core
+Xcore   vdd 0 vref ph1 ph1d ph2 ph2d en en_b fast x x gn d vbp core
+
+* cascoded diode, as in the mirror's array
+Xdiode  p      d      vdd    vdd sg13_lv_pmos w=8u l=5u ng=2   ; as Xdiode of the mirror
+Xdcas   d      vcas   p      vdd sg13_hv_pmos w=16u l=1u ng=4  ; as Xdcas of the mirror
+Xc2     vbp    vdd    cap_cmim w=36.5u l=36.5u                 ; as Xc2 of the mirror
 
 * cascode bias, one replica of the mirror's own
 * 0.25 uA through a quarter-size cascode over a triode device, as the mirror
@@ -38,7 +43,7 @@ Xtri    stack  vcas   vdd    vdd sg13_hv_pmos w=3u l=8u        ; triode, VSD nea
 * one source device of the mirror, its drain held at the diode's own drain
 Xcopy   copy   vbp    vdd    vdd sg13_lv_pmos w=8u l=5u ng=2   ; as Xsrc1 of the mirror
 Vcopy   copy   copy_s 0
-Ecopy   copy_s 0      xcore.p 0 1
+Ecopy   copy_s 0      p 0 1
 
 * mean current of the switched capacitor
 * x sinks C*fck*(vref + Vx) through 1/(fck*C) to -vref. The resistor is set

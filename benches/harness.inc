@@ -1,7 +1,10 @@
 * ------------------------------------------------------------------------------
 * harness.inc   inputs, loads and test pad around the whole circuit
 * ------------------------------------------------------------------------------
-* The including deck drives vdd_s and pd_s and sets .param duty.
+* The including deck drives vdd_s and pd_s and sets .param duty. The
+* coupling row sets couple.
+
+.param couple = 0
 
 * inputs through their source impedance, with 200 fF of pin and pad
 Rdd     vdd_s  vdd    1
@@ -19,7 +22,7 @@ Vsel0   test_sel0 0   0
 Vsel1   test_sel1 0   0
 
 * device under test
-Xdut    vdd 0 vref clk pd test_en test_sel0 test_sel1 o1 o2 o3 o4 atest pudscbias
+Xdut    vdd 0 vref clk pd test_en test_sel0 test_sel1 o1 o2 o3 o4 atest pudscbias couple={couple}
 
 * loads held at vload through their wires
 Rw1     o1     l1     100

@@ -18,9 +18,8 @@ Vph2d   ph2d   0      0
 Vsel    sel    0      0
 
 * core with its loop opened at fb
-Xcore   vdd 0 vref ph1 ph1d ph2 ph2d en en_b fast x fb gn d vcas vbp core
-Xstart  vdd 0 d gn vbp en en_b startup
-Xmirror vdd 0 vbp vcas en en_b sel sel sel sel o1 o2 o3 o4 atest mirror
+Xanalog vdd 0 vref ph1 ph1d ph2 ph2d en en_b fast x fb gn d vbp sel sel sel sel o1 o2 o3 o4 atest
++       analog
 Vo1     o1     0      {vload}
 Vo2     o2     0      {vload}
 Vo3     o3     0      {vload}

@@ -3,8 +3,10 @@
 # ------------------------------------------------------------------------------
 """Post-processing of waveforms that the benches write with ngspice wrdata.
 
-Run as `python3 benches/measure.py output` or `measure.py wake|startup START`
-(START in seconds) after a bench, in its run folder or with SIGNOFF_DIR set.
+Run as `python3 benches/measure.py output`, `measure.py wake` or
+`measure.py startup START` (START in seconds) after a bench, in its run folder
+or with SIGNOFF_DIR set. The wake bench writes its release time to a file of
+its own, because it picks that time at each corner.
 It prints figures as "name = number".
 """
 
@@ -146,10 +148,16 @@ def post_output():
         print(f"ripple_pct = {ripple_pct(time, current, start, period, 5):.4f}")
 
 
-def post_settle(name, release):
+def post_settle(name, release=None):
     """The last column is Vref*fck*C of the replica capacitor, the others the
-    outputs. A record settled on a wrong current is no settling."""
+    outputs. Without release, the release time is read from NAME_release.txt.
+    A record settled on a wrong current is no settling."""
     time, columns = read_wrdata(os.path.join(folder(), name + ".txt"))
+    if release is None:
+        _, (recorded,) = read_wrdata(os.path.join(folder(), name + "_release.txt"))
+        release = recorded[-1]
+        if max(recorded) != min(recorded) or not time[0] < release < time[-1]:
+            raise MeasureError(f"release time {release:g} not a constant inside the record")
     if len(columns) < 2:
         raise MeasureError("no ideal current column")
     *outputs, ideal = columns
@@ -164,14 +172,16 @@ def post_settle(name, release):
 
 
 def main(argv):
-    usage = len(argv) == 2 and argv[1] == "output"
-    usage = usage or (len(argv) == 3 and argv[1] in ("wake", "startup"))
+    usage = len(argv) == 2 and argv[1] in ("output", "wake")
+    usage = usage or (len(argv) == 3 and argv[1] == "startup")
     if not usage:
-        print("usage: measure.py output | measure.py wake|startup START", file=sys.stderr)
+        print("usage: measure.py output | measure.py wake | measure.py startup START", file=sys.stderr)
         return 2
     try:
         if argv[1] == "output":
             post_output()
+        elif argv[1] == "wake":
+            post_settle("wake")
         else:
             post_settle(argv[1], float(argv[2]))
     except (MeasureError, OSError, ValueError) as error:

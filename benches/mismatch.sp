@@ -21,16 +21,16 @@ Rsel3    sel_source sel3 1k
 Rsel4    sel_source sel4 1k
 
 * ----------------------------------------------------------------------------
-* Reference diode, as in the core
+* Reference current
 * ----------------------------------------------------------------------------
+* The mirror's own diode takes the current, with d and vbp joined as the
+* filter joins them at DC.
 Iref         vbp 0 1u
-Xref_source  ref_mid vbp vdd vdd sg13_lv_pmos w=8u l=5u ng=2
-Xref_cascode vbp vcas ref_mid vdd sg13_hv_pmos w=16u l=1u ng=4
 
 * ----------------------------------------------------------------------------
 * Mirror and loads
 * ----------------------------------------------------------------------------
-Xdut vdd 0 vbp vcas en en_b sel1 sel2 sel3 sel4 out1 out2 out3 out4 atest mirror
+Xdut vdd 0 vbp vbp en en_b sel1 sel2 sel3 sel4 out1 out2 out3 out4 atest mirror
 
 Rwire1  out1 load1 50
 Rwire2  out2 load2 50

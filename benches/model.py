@@ -183,10 +183,9 @@ def run_deck(workdir, deck, timings, tables=()):
 def mirror_run(context):
     deck = write_deck(context["dir"], "mirror.sp", "mirror.sp", context["files"])
     figures = read_figures(run_deck(context["dir"], deck, context["timings"], ["mirror_sweep.txt"]),
-                           ["vcas_v", "filter_ohm", "c_sw_f"])
+                           ["filter_ohm", "c_sw_f"])
     table = read_table(context["dir"] / "mirror_sweep.txt", 8)
     return {
-        "vcas_v": figures["vcas_v"],
         "filter_ohm": figures["filter_ohm"],
         "capacitance": figures["c_sw_f"],
         "meter_a": table[:, 1],
@@ -214,9 +213,9 @@ def mirror_ratios(mirror, core_leakage_a):
     return diode, law, [output * lift / diode for output in mirror["outputs_a"]]
 
 
-def loop_run(context, duty, vcas_v, capacitance):
+def loop_run(context, duty, capacitance):
     period = 1.0 / REFERENCE_CLOCK
-    values = dict(context["files"], phases=phase_sources(context["vdd"], REFERENCE_CLOCK, duty), vcas=f"{vcas_v:.6g}",
+    values = dict(context["files"], phases=phase_sources(context["vdd"], REFERENCE_CLOCK, duty),
                   iinit=f"{context['vref'] * REFERENCE_CLOCK * capacitance:.6g}",
                   tstop=f"{LOOP_PERIODS * period:.6g}")
     name = f"loop_{duty:g}"
@@ -295,10 +294,10 @@ def leakage_run(context, d_v, gn_v):
                         ["leak_x_a", "leak_d_a", "leak_vbp_a", "core_d_a", "core_f1_a", "core_vbp_a"])
 
 
-def switch_run(context, vcas_v):
+def switch_run(context):
     period = 1.0 / REFERENCE_CLOCK
     # The window runs from ph1 to ph1, so every ph2 in it is whole.
-    values = dict(context["files"], phases=phase_sources(context["vdd"], REFERENCE_CLOCK, 0.5), vcas=f"{vcas_v:.6g}",
+    values = dict(context["files"], phases=phase_sources(context["vdd"], REFERENCE_CLOCK, 0.5),
                   tstart=f"{(SWITCH_PERIODS - 1.75) * period:.6g}", tstop=f"{(SWITCH_PERIODS + 0.25) * period:.6g}")
     deck = write_deck(context["dir"], "switch.sp", "switch.sp", values)
     figures = read_figures(run_deck(context["dir"], deck, context["timings"]), ["switch_charge_c"])
@@ -332,12 +331,12 @@ def environment_value(name, default=None):
 
 def block_parameters(context):
     mirror = mirror_run(context)
-    loops = [loop_run(context, duty, mirror["vcas_v"], mirror["capacitance"])
+    loops = [loop_run(context, duty, mirror["capacitance"])
              for duty in pudscbias.REFERENCE_DUTIES]
     centre = loops[1]
     ota = ota_run(context, centre["d_v"], centre["gn_v"])
     leakage = leakage_run(context, centre["d_v"], centre["gn_v"])
-    charge = switch_run(context, mirror["vcas_v"])
+    charge = switch_run(context)
 
     core_leakage = leakage["core_d_a"] + leakage["core_f1_a"] + leakage["core_vbp_a"]
     diode, law, ratios = mirror_ratios(mirror, core_leakage)

@@ -24,7 +24,7 @@ Xcrep   crep   0      cap_cmim w=36.5u l=36.5u
 Vcrep   crep   0      PWL(0 0 {tstop} 0.5)
 
 .control
-save i(vdd) i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) xdut.xcore.bot p_vref p_fclk
+save i(vdd) i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) xdut.xanalog.xcore_bot p_vref p_fclk
 tran 1n $&tstop 0 5n
 let i1 = i(vl1)
 let i2 = i(vl2)
@@ -60,7 +60,7 @@ echo "error_pct = $&err4"
 echo "idd_ua = $&idd_ua"
 
 * bottom plate of the switched capacitor, never far below vss
-meas tran bot_min min xdut.xcore.bot from=$&tstart to=$&tstop
+meas tran bot_min min xdut.xanalog.xcore_bot from=$&tstart to=$&tstop
 echo "bot_min_v = $&bot_min"
 wrdata output.txt i1 i2 i3 i4
 .endc

@@ -1,6 +1,6 @@
-ratio: each mirror output against the current of its cascoded diode
+ratio: each mirror output against the current of its own cascoded diode
 * ------------------------------------------------------------------------------
-* ratio.sp   distribution mirror fed by a copy of the core's diode
+* ratio.sp   distribution mirror fed at its diode through the filter
 * ------------------------------------------------------------------------------
 
 .include ../spice/mirror.spice
@@ -25,22 +25,18 @@ Iref    sink   0      1u
 Rsource sink   0      100Meg                                   ; output resistance of the follower
 Vmeter  d      sink   0
 
-* cascoded diode, as in the core
-Xdiode  p      d      vdd    vdd sg13_lv_pmos w=8u l=5u ng=2   ; as Xdiode of the core
-Xdcas   d      vcas   p      vdd sg13_hv_pmos w=16u l=1u ng=4  ; as Xdcas of the core
-
 * filter and bias lines to the mirror
 * The gate leakage of the mirror returns to d through both filter resistors,
 * so they are copied from the core and their drop counts in the ratio.
 Xr1     d      f1     0      rppd w=0.5u l=420u b=0            ; as Xr1 of the core
 Xr2     f1     vbp    0      rppd w=0.5u l=420u b=0            ; as Xr2 of the core
 Rw_vbp  vbp    vbp_m  30                                       ; 200 um line, as the top level
-Rw_vcas vcas   vcas_m 30                                       ; as Rw_vbp
+Rw_d    d      d_m    30                                       ; as Rw_vbp
 Cw_vbp  vbp_m  0      30f                                      ; as Rw_vbp
-Cw_vcas vcas_m 0      30f                                      ; as Rw_vbp
+Cw_d    d_m    0      30f                                      ; as Rw_vbp
 
 * mirror and its loads
-Xdut    vdd 0 vbp_m vcas_m en en_b sel1 sel2 sel3 sel4 o1 o2 o3 o4 atest mirror
+Xdut    vdd 0 d_m vbp_m en en_b sel1 sel2 sel3 sel4 o1 o2 o3 o4 atest mirror
 Rw1     o1     l1     100                                      ; output wire, as the harness
 Rw2     o2     l2     100                                      ; as Rw1
 Rw3     o3     l3     100                                      ; as Rw1
@@ -71,7 +67,7 @@ let iout1_ua = 1e6 * i(vl1)
 let iout2_ua = 1e6 * i(vl2)
 let iout3_ua = 1e6 * i(vl3)
 let iout4_ua = 1e6 * i(vl4)
-let diode_vsd = v(vdd) - v(p)
+let diode_vsd = v(vdd) - v(xdut.p)
 let source_vsd = v(vdd) - v(xdut.src1)
 let filter_drop_uv = 1e6 * (v(vbp_m) - v(d))
 echo "iref_ua = $&iref_ua"

@@ -31,7 +31,7 @@ Rgn     gn_s   gn     1k
 Ed      d_s    0      dref   0   1
 Rd      d_s    d      1k
 Rvbp    d      vbp    214k                                     ; as Xr1 of the core
-Cvbp    vbp    0      2p                                       ; as Xc2 of the core
+Cvbp    vbp    0      2p                                       ; as Xc2 of the mirror
 
 Xstart  vdd 0 d gn vbp en en_b startup
 

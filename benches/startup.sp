@@ -18,7 +18,7 @@ Xcrep   crep   0      cap_cmim w=36.5u l=36.5u
 Vcrep   crep   0      PWL(0 0 48u 0.5)
 
 .control
-save i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) xdut.x xdut.gn xdut.fast p_vref p_fclk
+save i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) xdut.x xdut.gn xdut.fast xdut.xanalog.xcore_bot p_vref p_fclk
 tran 1n 48u 0 5n
 let i1 = i(vl1)
 let i2 = i(vl2)
@@ -30,6 +30,10 @@ meas tran gn_max max xdut.gn from=20u to=48u
 echo "x_max_v = $&x_max"
 echo "x_min_v = $&x_min"
 echo "gn_max_v = $&gn_max"
+
+* bottom plate of the switched capacitor over the whole ramp and start-up
+meas tran bot_min min xdut.xanalog.xcore_bot from=0 to=48u
+echo "bot_min_v = $&bot_min"
 meas tran fast_on when xdut.fast=0.6 rise=1 from=0
 meas tran fast_off when xdut.fast=0.6 fall=1 from=0
 let fast_us = (fast_off - fast_on) * 1e6

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# picture.py   PNG of the drawn core for the documents
+# picture.py   PNG of a drawn block for the documents
 # ------------------------------------------------------------------------------
 # Runs inside KLayout:
 #   klayout -zz -rd gds=build/gds/core.gds -rd png=doc/core_layout.png -r layout/picture.py

@@ -26,9 +26,7 @@ Vref    vref_s 0      {vref}
 Rref    vref_s vref   100
 
 * core with the switches open, startup and mirror
-Xcore   vdd 0 vref ph ph ph ph en en_b fast x fb gn d vcas vbp core
-Xstart  vdd 0 d gn vbp en en_b startup
-Xmirror vdd 0 vbp vcas en en_b sel sel sel sel o1 o2 o3 o4 atest mirror
+Xanalog vdd 0 vref ph ph ph ph en en_b fast x fb gn d vbp sel sel sel sel o1 o2 o3 o4 atest analog
 
 * loads held at vload through their wires
 Rw1     o1     l1     100

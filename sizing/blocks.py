@@ -250,8 +250,6 @@ LV_N, LV_P, HV_N, HV_P = MOS
 BLOCKS = (
     Block("core", (
         Bias("Xfollow",         HV_N, "follower",             1.0e-6,  22.0, 1.0,  node("d")),
-        Bias("Xdiode",          LV_P, "reference diode",      1.0e-6,  13.5, 5.0,  difference(supply, node("p"))),
-        Bias("Xdcas",           HV_P, "diode cascode",        1.0e-6,  20.0, 1.0,  difference(node("p"), node("d"))),
         Switch("Xs_ref",        LV_N, "vref switch",          "vdd",   kit.VREF),
         Switch("Xs_top",        LV_N, "top plate to vss",     "vdd"),
         Switch("Xs_bot",        LV_N, "bottom plate to vss",  "vdd"),
@@ -279,6 +277,8 @@ BLOCKS = (
         Switch("Xoff_b",        HV_N, "power-down of b",      "vdd"),
     )),
     Block("mirror", (
+        Bias("Xdiode",          LV_P, "reference diode",      1.0e-6,  13.5, 5.0,  difference(supply, node("p"))),
+        Bias("Xdcas",           HV_P, "diode cascode",        1.0e-6,  20.0, 1.0,  difference(node("p"), node("d"))),
         Bias("Xsrc{k}",         LV_P, "mirror source",        1.0e-6,  13.5, 5.0,  difference(supply, node("src1")),
              count=4),
         Bias("Xcas{k}",         HV_P, "output cascode",       1.0e-6,  20.0, 1.0,  difference(node("src1"), kit.VLOAD),
@@ -478,13 +478,13 @@ def table_width(name, part, design: State, folder) -> float:
 # ----------------------------------------------------------------------------
 # Branch 2 drives the pad and the other three drive the loads.
 MIRROR_NETS = {
-    "vdd":   "vdd",  "vss":   "0",    "vbp":   "d",    "vcas":  "vcas",
+    "vdd":   "vdd",  "vss":   "0",    "d":     "d",    "vbp":   "d",
     "en":    "vdd",  "en_b":  "0",    "sel1":  "0",    "sel2":  "vdd",
     "sel3":  "0",    "sel4":  "0",    "iout1": "out1", "iout2": "out2",
     "iout3": "out3", "iout4": "out4", "atest": "pad",
 }
-MIRROR_NODES = ("stack_top", "stack", "sink_top", "sink", "vcas_o", "vcas_t", "src1", "src2")
-CORE_NODES   = ("d", "p", "vcas")
+MIRROR_NODES = ("stack_top", "stack", "sink_top", "sink", "vcas_o", "vcas_t", "src1", "src2", "p", "vcas")
+CORE_NODES   = ("d",)
 
 
 def instance(tag: str, drawn: Drawn, drain, gate, source, bulk) -> str:
@@ -497,7 +497,7 @@ def rail(name: str) -> str:
 
 
 def node_deck(corner, parts, drawn, spice: Path) -> str:
-    """The drawn mirror on the core's cascoded diode at its design current."""
+    """The drawn mirror at the design current of its own diode, vbp on d."""
     netlist = Path(spice).resolve() / "mirror.spice"
     ports = subckt_ports(netlist, "mirror")
     unknown = [port for port in ports if port not in MIRROR_NETS]
@@ -507,11 +507,6 @@ def node_deck(corner, parts, drawn, spice: Path) -> str:
              "Vdd vdd 0 {vdd}", f"Ibias d 0 {parts['Xdiode'].current:g}",
              "Vout1 out1 0 {vload}", "Vout3 out3 0 {vload}", "Vout4 out4 0 {vload}",
              f"Vpad pad 0 {PAD_HIGH:g}", "Vout2 out2 0 {vload}"]
-    for name in ("Xdiode", "Xdcas"):
-        device = drawn[name]
-        nodes = [rail(node) if node in ("vdd", "vss") else node
-                 for node in (device.drain, device.gate, device.source, device.bulk)]
-        lines.append(instance(name[1:], device, *nodes))
     lines.append("Xmirror " + " ".join(MIRROR_NETS[port] for port in ports) + " mirror")
 
     control = [".control", "op"]

@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* core.spice   switched-capacitor reference core with OTA and diode
+* core.spice   switched-capacitor reference core with OTA and filter
 * ------------------------------------------------------------------------------
 
-.subckt core vdd vss vref ph1 ph1d ph2 ph2d en en_b fast x fb gn d vcas vbp
+.subckt core vdd vss vref ph1 ph1d ph2 ph2d en en_b fast x fb gn d vbp
 
 * This block and the OTA are drawn in layout/core.py, and every bench
 * simulates them extracted, so no estimated wire loads are kept here.
@@ -24,9 +24,8 @@ Xcx2    x      vss  cap_cmim w=70u l=70u                      ; second plate of 
 Xamp    vdd vss vss fb gn tail en_b ota
 Xfollow d      gn   x    vss sg13_hv_nmos w=10u l=1u ng=2     ; thick oxide keeps gn near 0.6 V, gm/ID near 25
 
-* cascoded diode
-Xdiode  p      d    vdd  vdd sg13_lv_pmos w=8u l=5u ng=2      ; same device as the mirror sources
-Xdcas   d      vcas p    vdd sg13_hv_pmos w=16u l=1u ng=4     ; same device as the output cascodes
+* diode filter
+* The cascoded diode sits in the mirror's source array at the far end of d.
 Xcd1    d      vdd  cap_cmim w=68u l=68u                      ; Cd 13.9 pF, diode pole near 110 kHz
 Xcd2    d      vdd  cap_cmim w=68u l=68u                      ; second plate of Cd
 
@@ -35,6 +34,7 @@ Xrt     d      tail vss rppd w=0.5u l=26u b=0                 ; 13.5 kOhm
 Xct     tail   vdd  cap_cmim w=20u l=20u                      ; 0.6 pF, pole near 20 MHz
 
 * two RC sections to vbp
+* The second capacitor (Xc2) sits in the mirror, at the far end of vbp.
 * Small capacitors with long resistors, because every farad here also hangs on
 * d through 1/gm of the diode and slows its settling. The gate current of the
 * mirror sources returns to d through both resistors and lifts vbp above d;
@@ -43,7 +43,6 @@ Xct     tail   vdd  cap_cmim w=20u l=20u                      ; 0.6 pF, pole nea
 Xr1     d      f1   vss rppd w=0.5u l=420u b=0                ; 214 kOhm, 250 pA at fast_hot drops 0.11 mV over both
 Xc1     f1     vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF, pole near 370 kHz
 Xr2     f1     vbp  vss rppd w=0.5u l=420u b=0                ; as Xr1
-Xc2     vbp    vdd  cap_cmim w=36.5u l=36.5u                  ; 2 pF plus 1 pF of mirror gates
 
 * fast-settle paths across the resistors
 * Each 77 kOhm path lies across a 214 kOhm resistor, so vbp follows the mean

@@ -97,15 +97,19 @@ def test_final_error_sign_follows_the_current():
     assert measure.final_error_pct(time, value, 1.0, PERIOD) == pytest.approx(-3.0, abs=0.1)
 
 
-def write_settle_record(path, currents, ideal, stop=30e-6, step=5e-9):
-    """A wrdata file as the wake and startup benches write it: outputs, then
-    the ideal current."""
+def write_settle_record(path, currents, ideal, stop=30e-6, step=5e-9, release=None):
+    """wrdata files as the wake and startup benches write them: outputs, then
+    the ideal current, and for the wake its release time in a file of its own."""
     count = int(round(stop / step))
+    extra = [lambda t: ideal]
+    if release is not None:
+        release_path = path.parent / (path.stem + "_release.txt")
+        release_path.write_text("".join(f"{k * step:.9e} {release:.9e}\n" for k in range(count + 1)))
     with open(path, "w") as handle:
         for k in range(count + 1):
             t = k * step
             fields = []
-            for current in currents + [lambda t: ideal]:
+            for current in currents + extra:
                 fields += [f"{t:.9e}", f"{current(t):.9e}"]
             handle.write(" ".join(fields) + "\n")
 
@@ -113,9 +117,9 @@ def write_settle_record(path, currents, ideal, stop=30e-6, step=5e-9):
 def test_stuck_outputs_fail_the_settling(tmp_path, monkeypatch, capsys):
     # every output locked at 1.68 uA from the start, ideal 1.0 uA
     stuck = [lambda t: 1.68e-6] * 4
-    write_settle_record(tmp_path / "wake.txt", stuck, 1.0e-6)
+    write_settle_record(tmp_path / "wake.txt", stuck, 1.0e-6, release=2e-6)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure.py", "wake", "2e-6"]) == 1
+    assert measure.main(["measure.py", "wake"]) == 1
     printed = capsys.readouterr().out
     assert "final_error_pct = 68.0" in printed
     assert "settle_us" not in printed
@@ -133,10 +137,45 @@ def test_settled_outputs_print_both_figures(tmp_path, monkeypatch, capsys):
 
 
 def test_record_without_ideal_fails(tmp_path, monkeypatch):
-    path = tmp_path / "wake.txt"
+    path = tmp_path / "startup.txt"
     path.write_text("0 1.0\n1e-9 1.0\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure.py", "wake", "0"]) == 1
+    assert measure.main(["measure.py", "startup", "0"]) == 1
+
+
+def test_wake_settles_from_its_recorded_release(tmp_path, monkeypatch, capsys):
+    # the same waveform, released at 2 us and at 4 us: settle_us moves by 2 us
+    good = [lambda t: 1.0e-6 * settling(t)] * 4
+    write_settle_record(tmp_path / "wake.txt", good, 1.0e-6, release=2e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "wake"]) == 0
+    early = float(capsys.readouterr().out.split("settle_us = ")[1].split()[0])
+    write_settle_record(tmp_path / "wake.txt", good, 1.0e-6, release=4e-6)
+    assert measure.main(["measure.py", "wake"]) == 0
+    late = float(capsys.readouterr().out.split("settle_us = ")[1].split()[0])
+    assert early - late == pytest.approx(2.0, abs=1e-6)
+
+
+def test_wake_without_release_file_fails(tmp_path, monkeypatch):
+    good = [lambda t: 1.0e-6 * settling(t)] * 4
+    write_settle_record(tmp_path / "wake.txt", good, 1.0e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "wake"]) == 1
+
+
+def test_wake_release_that_moves_fails(tmp_path, monkeypatch):
+    good = [lambda t: 1.0e-6 * settling(t)] * 4
+    write_settle_record(tmp_path / "wake.txt", good, 1.0e-6, release=2e-6)
+    (tmp_path / "wake_release.txt").write_text("0 2e-6\n1e-6 3e-6\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "wake"]) == 1
+
+
+def test_wake_release_outside_the_record_fails(tmp_path, monkeypatch):
+    good = [lambda t: 1.0e-6 * settling(t)] * 4
+    write_settle_record(tmp_path / "wake.txt", good, 1.0e-6, release=40e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "wake"]) == 1
 
 
 # worst of several
@@ -186,5 +225,7 @@ def test_two_vectors_read_back(tmp_path):
 
 def test_command_line_fails_without_file(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert measure.main(["measure.py", "wake", "20e-6"]) == 1
+    assert measure.main(["measure.py", "wake"]) == 1
+    assert measure.main(["measure.py", "startup", "20e-6"]) == 1
+    assert measure.main(["measure.py", "wake", "20e-6"]) == 2
     assert measure.main(["measure.py", "nothing"]) == 2

@@ -1,4 +1,4 @@
-model loop: extracted core with its phases from sources, loop closed
+model loop: core and mirror with the phases from sources, loop closed
 * ------------------------------------------------------------------------------
 * loop.sp   closed-loop core, sampling of x and ripple of d
 * ------------------------------------------------------------------------------
@@ -22,16 +22,15 @@ Rfast   fast_s fast   1k                                       ; phase logic out
 
 @phases@
 
-* core and start-up, the OTA input fb closed on x
-Xcore   vdd 0 vref ph1_c ph1d_c ph2_c ph2d_c en en_b fast_c x x gn d vcas vbp core
-Xstart  vdd 0 d gn vbp en en_b startup
-
-* mirror stand-in: its gates on vbp and its cascode bias on vcas
-Rw_vbp  vbp    vbp_m  30                                       ; 200 um line, as the top level
-Cw_vbp  vbp_m  0      30f                                      ; as Rw_vbp
-Cgates  vbp_m  vdd    1p                                       ; gates of the four sources and the sink copy
-Vcas    vcas_s 0      @vcas@
-Rcas    vcas_s vcas   10k                                      ; replica stack of the mirror
+* core, start-up and mirror, the OTA input fb closed on x, outputs at vload
+Vsel    sel    0      0
+Xanalog vdd 0 vref ph1_c ph1d_c ph2_c ph2d_c en en_b fast_c x x gn d vbp sel sel sel sel o1 o2 o3 o4 o5
++       analog
+Vo1     o1     0      {vload}
+Vo2     o2     0      {vload}
+Vo3     o3     0      {vload}
+Vo4     o4     0      {vload}
+Vo5     o5     0      {vload}
 
 * The operating point is taken in ph1 with the switched capacitor's mean
 * current drawn from x, so the loop starts near its final state. That

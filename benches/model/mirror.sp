@@ -20,7 +20,7 @@ Rsel3   sel_s  sel3   1k                                       ; as Rsel1
 Rsel4   sel_s  sel4   1k                                       ; as Rsel1
 
 * core with its switches open and the follower held off through gn, so the
-* swept current runs through the drawn diode alone
+* swept current runs through the mirror's diode alone
 Vlow    low_s  0      0
 Rph1    low_s  ph1    1k                                       ; phase logic output
 Rph1d   low_s  ph1d   1k                                       ; as Rph1
@@ -30,7 +30,7 @@ Rfast   low_s  fast   1k                                       ; as Rph1
 Vx      x      0      0
 Vgn     gn_s   0      0
 Rgn     gn_s   gn     1k                                       ; overrides the OTA output
-Xcore   vdd 0 vref ph1 ph1d ph2 ph2d en en_b fast x x gn d vcas vbp core
+Xcore   vdd 0 vref ph1 ph1d ph2 ph2d en en_b fast x x gn d vbp core
 Vref    vref_s 0      {vref}
 Rref    vref_s vref   100                                      ; reference source, as the harness
 
@@ -44,12 +44,12 @@ Vmeter  d      sink   0
 * bias lines to the mirror, an ammeter for the gate current
 Vgate   vbp    vbp_a  0
 Rw_vbp  vbp_a  vbp_m  30                                       ; 200 um line, as the top level
-Rw_vcas vcas   vcas_m 30                                       ; as Rw_vbp
+Rw_d    d      d_m    30                                       ; as Rw_vbp
 Cw_vbp  vbp_m  0      30f                                      ; as Rw_vbp
-Cw_vcas vcas_m 0      30f                                      ; as Rw_vbp
+Cw_d    d_m    0      30f                                      ; as Rw_vbp
 
 * mirror and its loads
-Xdut    vdd 0 vbp_m vcas_m en en_b sel1 sel2 sel3 sel4 o1 o2 o3 o4 atest mirror
+Xdut    vdd 0 d_m vbp_m en en_b sel1 sel2 sel3 sel4 o1 o2 o3 o4 atest mirror
 Rw1     o1     l1     100                                      ; output wire, as the harness
 Rw2     o2     l2     100                                      ; as Rw1
 Rw3     o3     l3     100                                      ; as Rw1
@@ -73,9 +73,7 @@ Vr_f    r_f    0      1
 set num_threads=1
 
 op
-let vcas_v = v(vcas)
 let filter_ohm = -1 / i(vr_f)
-echo "vcas_v = $&vcas_v"
 echo "filter_ohm = $&filter_ohm"
 
 ac lin 1 1e5 1e5

@@ -27,16 +27,22 @@ Rfast   fast_s fast   1k                                       ; phase logic out
 
 @phases@
 
-* core with x held at 0 V and the follower held off through gn, so the x
-* source takes exactly the charge that the switches and the capacitor move
-Xcore   vdd 0 vref ph1_c ph1d_c ph2_c ph2d_c en en_b fast_c x x gn d vcas vbp core
+* core, start-up and mirror with x held at 0 V and the follower held off
+* through gn, so the x source takes exactly the charge that the switches and
+* the capacitor move
+Vsel    sel    0      0
+Xanalog vdd 0 vref ph1_c ph1d_c ph2_c ph2d_c en en_b fast_c x x gn d vbp sel sel sel sel o1 o2 o3 o4 o5
++       analog
+Vload   load   0      {vload}
+Rw1     o1     load   100                                      ; output wire, as the harness
+Rw2     o2     load   100                                      ; as Rw1
+Rw3     o3     load   100                                      ; as Rw1
+Rw4     o4     load   100                                      ; as Rw1
+Rwat    o5     load   100                                      ; as Rw1
 Vx      x_s    0      0
 Rx      x_s    x      10                                       ; low source impedance, x moves by microvolts
 Vgn     gn_s   0      0
 Rgn     gn_s   gn     1k                                       ; overrides the OTA output
-Cgates  vbp    vdd    1p                                       ; mirror gates
-Vcas    vcas_s 0      @vcas@
-Rcas    vcas_s vcas   10k                                      ; replica stack of the mirror
 
 .control
 set num_threads=1
