@@ -118,6 +118,18 @@ def final_error_pct(time, value, ideal, period, final_cycles=4):
     return 100.0 * (final / ideal - 1.0)
 
 
+def drift_pct(time, value, period, count):
+    """Change of the mean over the last count periods against the mean over
+    the count periods before them, in percent."""
+    stop = time[-1]
+    window = count * period
+    earlier = window_mean(time, value, stop - 2 * window, stop - window)
+    last = window_mean(time, value, stop - window, stop)
+    if earlier == 0:
+        raise MeasureError("zero mean, drift undefined")
+    return 100.0 * abs(last / earlier - 1.0)
+
+
 def worst(values, key=abs):
     """The value with the largest key, first of equals."""
     if not values:
@@ -146,6 +158,8 @@ def post_output():
     start = time[-1] - 5 * period - 1e-12
     for current in columns:
         print(f"ripple_pct = {ripple_pct(time, current, start, period, 5):.4f}")
+    drifts = [drift_pct(time, current, period, 5) for current in columns]
+    print(f"drift_pct = {max(drifts):.4f}")
 
 
 def post_settle(name, release=None):

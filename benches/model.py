@@ -306,11 +306,17 @@ def switch_run(context):
 
 
 def circuit_run(context, duty):
+    """Output currents over the last window of the whole circuit and the
+    largest drift of any output from the window before, in percent."""
     values = dict(context["files"], root=ROOT, duty=f"{duty:g}")
     deck = write_deck(context["dir"], "circuit.sp", "circuit.sp", values)
-    names = [f"circuit_out{k}_a" for k in range(1, 5)]
-    figures = read_figures(run_deck(context["dir"], deck, context["timings"]), names)
-    return [figures[name] for name in names]
+    last = [f"circuit_out{k}_a" for k in range(1, 5)]
+    before = [f"circuit_before{k}_a" for k in range(1, 5)]
+    figures = read_figures(run_deck(context["dir"], deck, context["timings"]), last + before + ["fast_end_us"])
+    if any(figures[name] <= 0 for name in before):
+        raise BenchError("circuit: output current not positive")
+    drift = max(100 * abs(figures[a] / figures[b] - 1) for a, b in zip(last, before))
+    return [figures[name] for name in last], drift
 
 
 # ------------------------------------------------------------------------------
@@ -424,12 +430,13 @@ def main(argv):
     # With --terms the block runs alone give the terms, which the term rows
     # and the planted fault read without the whole-circuit transient.
     if not argv:
-        circuit = circuit_run(context, context["duty"])
+        circuit, drift = circuit_run(context, context["duty"])
         for model_a, circuit_a in zip(prediction["outputs_a"], circuit):
             print(f"model_ua = {model_a * 1e6:.5f}")
             print(f"circuit_ua = {circuit_a * 1e6:.5f}")
         for model_a, circuit_a in zip(prediction["outputs_a"], circuit):
             print(f"error_pct = {100 * abs(model_a / circuit_a - 1):.4f}")
+        print(f"drift_pct = {drift:.4f}")
         for name, value in noise_figures(context).items():
             print(f"{name} = {value:.6g}")
 

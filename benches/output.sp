@@ -1,35 +1,62 @@
-output: four output currents, error, ripple and supply current
+output: four output currents, error, ripple, drift and supply current
 * ------------------------------------------------------------------------------
-* output.sp   whole circuit in normal operation, released at 0.5 us
+* output.sp   whole circuit in normal operation from its balanced loop
 * ------------------------------------------------------------------------------
 
 .include ../spice/pudscbias.spice
 
 .param duty = 0.5
 
-* record of 30 us or 30 clock periods after release, the last 5 averaged
-.param tstop = {0.5u + max(30u, 30 / fclk)}
+* record of 18 us or 18 clock periods from the balanced loop, the last 5
+* averaged and the 5 before them for the drift. The settle counter starts at
+* 10, so fast holds for the first four cycles.
+.param tstop = {max(18u, 18 / fclk)}
 .param tstart = {tstop - 5 / fclk}
+.param preset = 10
+.param tfast = {(16 - preset) / fclk}
 .csparam tstop = {tstop}
 .csparam tstart = {tstart}
+.csparam tfast = {tfast}
+.csparam clock = {fclk}
+.csparam half = {vdd / 2}
 
-* supplies
+* supplies, pd low throughout
+.param vstart = {vdd}
 Vdd     vdd_s  0      {vdd}
-Vpd     pd_s   0      PWL(0 {vdd} 0.5u {vdd} 0.501u 0)
+Vpd     pd_s   0      0
 
 .include harness.inc
+.include settled.inc
 
 * replica of the drawn capacitor, ramped to read its value
 Xcrep   crep   0      cap_cmim w=36.5u l=36.5u
 Vcrep   crep   0      PWL(0 0 {tstop} 0.5)
 
 .control
-save i(vdd) i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) xdut.xanalog.xcore_bot p_vref p_fclk
+save i(vdd) i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) xdut.xanalog.xcore_bot xdut.fast p_vref p_fclk
+
+* balanced start at fck*C of the replica
+* The replica's ramp current over 1 ns gives C. A transient, not an AC run,
+* takes that operating point, because only a transient's holds the .ic. It
+* may fall back to ngspice's transient operating point, which drops the .ic
+* and costs about a minute but leaves C right.
+tran 0.1n 1n
+meas tran istart avg i(vcrep) from=0.2n to=1n
+let gmean = -istart * tstop / 0.5 * clock
+alter vmean dc = $&gmean
+
 tran 1n $&tstop 0 5n
 let i1 = i(vl1)
 let i2 = i(vl2)
 let i3 = i(vl3)
 let i4 = i(vl4)
+
+* fast must fall within its preset count, or the settle counter started
+* elsewhere and the record is no settled one
+meas tran fast_end when xdut.fast=$&half fall=1 to=$&tfast
+let fast_end_us = fast_end * 1e6
+echo "fast_end_us = $&fast_end_us"
+
 meas tran cur1 avg i1 from=$&tstart to=$&tstop
 meas tran cur2 avg i2 from=$&tstart to=$&tstop
 meas tran cur3 avg i3 from=$&tstart to=$&tstop

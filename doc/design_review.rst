@@ -259,3 +259,98 @@ netlists. The covering rows run in ``signoff run signoff/pudscbias.toml``.
        2 MHz and at both duty ends in make sweep.
      - model and model_terms benches; the planted faults
        second_stage_width and ota_pair_width (row model_ota)
+
+5. Review of the drawn core and the model
+-----------------------------------------
+
+The drawn core, the model, the logic and the datasheet were read again, and
+the points that a number decides were run as single ``signoff sim`` runs and
+scratch decks. The rows that matter most to the readout then rested on parts
+that were not drawn. The table lists each finding, its failing case and
+the fix now in the netlists and layouts. The covering rows run in
+``signoff run signoff/pudscbias.toml``. The figures of a failing case come
+from those single runs and not from sign-off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - vbp left the drawn core for about 200 um of schematic route with
+       capacitance to vss only, and the mirror end carried about 1 pF of
+       gates behind 30 ohm. The output bench at fast_hot with 2 fF from ph2
+       onto vbp at the mirror end read ripple 8.25% against 2%, and 0.82%
+       without it.
+     - blocks ripple on silicon
+     - The mirror, the start-up and the route of d and vbp are drawn in one
+       block (layout/analog.py), shielded by vss, and extracted in every
+       whole-circuit bench. Its extraction holds no capacitance from a
+       phase line to vbp or d. The last filter capacitor (Xc2) sits in the
+       mirror at the source gates. With it there, 2 fF from ph2 read 6.4%
+       and 1 fF 3.4% at fast_hot, so the row holds a stand-in of 0.25 fF,
+       about three times the largest coupling of any switched line to vbp
+       in the extraction (0.09 fF from en).
+     - ripple_coupled (output bench at fast_hot with 0.25 fF from ph2 to
+       vbp); DRC, LVS and extraction in ``signoff run signoff/analog.toml``
+   * - D2
+     - The offset bench held x with a DC resistor, so its error left out the
+       sampling, averaging and injection terms. The switched circuit read
+       +0.49% at duty 0.5 and +1.04% at duty 0.45 against -0.17% on the
+       resistor, and the shifted statistic reached 2.83% against 3%.
+     - risks accuracy
+     - Each sample's operating point is taken with the resistor, which a
+       bench switch then lets go, and the same sample runs switched for
+       12 clock periods at duty 0.45 and at 0.55. Its worst output over
+       both records is the figure. The drift between the last two windows
+       of two periods is held to 0.1% in every sample.
+     - offset bench (accuracy_mismatch and accuracy_mismatch_drift,
+       30 samples)
+   * - D3
+     - The line windows at slow_cold (23 to 28 us and 43 to 48 us) read
+       -0.116%, while a record with the supply held at 1.14 V already moved
+       -0.137% between them, so the figure measured the wake's tail.
+     - minor, false figure
+     - Both windows of the line bench sit on settled states, and the bench
+       prints its drift at 1.14 V before the step.
+     - line bench (line and its drift row)
+   * - D4
+     - pd fell on a rising clock edge, which is the best phase at typical and
+       fast_hot. A later pd delays fast by up to one period, and the wake at
+       slow_cold read 19 us against 20.
+     - risks wake
+     - The wake bench first measures the power-on reset's delay at its
+       corner, then releases pd so that the reset lets go 20 ns after a
+       falling clock edge, which costs the counter one whole period. Four
+       attempts to shorten the wake at slow_cold reached 18.45 us at best,
+       and the stronger pull on d that gave most of that raised the peak
+       ratio at fast_hot from 1.23 to 1.53 (doc/failures.rst, note 30), so
+       the aim of 3 us of margin stays open.
+     - wake bench (wake, wake_final, wake_fast, wake_margin)
+   * - D5
+     - The core's diode and the mirror's source devices sat about 200 um
+       apart, with different neighbours and a gradient between them, while
+       every output's accuracy rests on their ratio.
+     - risks accuracy on silicon
+     - The diode and its cascode moved into the mirror. The diode and the
+       four source devices form one row, each drawn as two halves in the
+       order S1 S2 D S3 S4 S4 S3 D S2 S1 with a dummy at each end, so all
+       five share their centroid. The cascode of the diode sits in the row
+       of the output cascodes.
+     - mirror_ratio; mirror_alone_ratio in
+       ``signoff run signoff/mirror.toml``; accuracy on the extracted block
+   * - D6
+     - bottom_plate was judged over the last five cycles of the output bench,
+       while x reached -0.27 V on the start-up at slow_cold. model_injection
+       read +0.046% against its 0.05% line, inside the 0.03% spread of the
+       solver (doc/failures.rst, note 22).
+     - minor
+     - The lowest bottom-plate voltage is judged over the whole wake and
+       start-up records too. The datasheet states what the injection row
+       can resolve.
+     - bottom_plate_wake and bottom_plate_startup; the datasheet's model
+       section

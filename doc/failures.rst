@@ -456,3 +456,134 @@ sharing /tmp (one round of four and three of six) gave one such failure. 24
 runs in four rounds of six, each with a temporary folder of its own, all
 wrote the whole library. The Makefile now gives each run a folder of its
 own, and fails when KLayout wrote no device library.
+
+25. Estimated wire loads left in the drawn mirror
+-------------------------------------------------
+
+The first LVS of the drawn mirror failed on the four capacitors that stood
+for its wiring in spice/mirror.spice, because the sign-off LVS refuses ideal
+elements in a drawn block. They were removed once the mirror was drawn, and
+the 50 fF of the route from the mirror to the pad moved to the top level,
+which is not drawn yet. A scratch copy of the schematic without them matched
+first, and the configuration of the mirror then ended SIGNOFF PASS.
+
+26. Block benches on the children of a drawn parent
+---------------------------------------------------
+
+The first runs with the analog block in the top level simulated the core's
+schematic in the loop and model benches, which still instantiated the core,
+the start-up and the mirror one by one. A listed parent hides the layouts of
+its children, so the loop bench read a DC gain of 2,061 against 1,671 on the
+extracted core at typical. Every bench that holds the core now instantiates
+the analog block, and the loop bench read 1,671 again on its flat
+extraction. The benches of the mirror alone (ratio, mismatch, testpad) and
+of the start-up alone (release) simulate schematics in the whole
+configuration, and their own configurations run them on the extracted block.
+
+27. Planted mirror fault in the drawn array
+-------------------------------------------
+
+The planted fault mirror_source_length was first written to shorten the
+third source device in the layout script as well, so that LVS would still
+match. The shorter halves moved the array's pins, and the mirror script's
+own clash check stopped the build on the Metal2 drops of src4 and src1. The
+fault stays a slip in the schematic alone, which the ratio bench simulates in
+the whole configuration.
+
+28. Switch deck stalled on the mirror's outputs
+-----------------------------------------------
+
+With the analog block in the switch deck of the model, its five outputs
+first sat straight on ideal sources. The transient stopped 0.5 us in with
+"timestep too small" on the atest source, with every output off because the
+follower is held off in that deck. Each output now reaches its source
+through 100 ohm, as in the harness.
+
+29. Start-up injector too strong
+--------------------------------
+
+An injector of 1/1 um, about 17 times the drawn 0.3/5 um, was tried to lift
+gn faster on wake at slow_cold. gn jumped to 1.0 V, the follower replica
+released the start-up before the pull on d had brought the OTA's tail to
+life, and the outputs took 15 us to start and settled 6.4% high within the
+record. The injector stays at 0.3/5 um.
+
+30. Wake above the aimed margin
+-------------------------------
+
+The wake row reads 19 us at slow_cold with pd released at the worst phase
+of the clock, against the 17 us that would leave 3 us of margin. The record
+at slow_cold shows where the time goes. The OTA's tail takes its bias from
+d, so gn stays near 0.33 V until the start-up has pulled d below about
+0.7 V, 2.5 us after release. gn then rises at about 50 mV/us, the switched
+capacitor meanwhile pumps x down to -0.2 V, and the follower's recovery of
+that charge leaves a 24% overshoot 9 us after release, which the loop
+removes with a time constant of about 2.3 us. The fast-settle paths are not
+the limit there, since the filter's own time constants are under 1 us.
+Four changes were run at slow_cold in scratch copies, with the start-up and
+the sleep block as schematics, and the settling read from one-cycle averages
+slid in 50 ns steps:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Settling
+     - Peak ratio
+     - Lowest x
+   * - none
+     - 19.2 us
+     - 1.27
+     - -0.198 V
+   * - pull on d 1/1 um instead of 0.3/1 um
+     - 18.5 us
+     - 1.24
+     - -0.184 V
+   * - as above, and the reset delay capacitor 0.22 instead of 0.6 pF
+     - 18.45 us
+     - 1.24
+     - -0.185 V
+   * - as above without the reset change, injector 0.3/2 um
+     - 18.55 us
+     - 1.23
+     - -0.151 V
+   * - pull on d 2/1 um
+     - 18.5 us
+     - 1.26
+     - -0.180 V
+
+None reached 17 us. The pull of 1/1 um was then run at typical and fast_hot
+on schematic copies of the whole circuit. Both read 17 us as the unchanged
+circuit does, and at fast_hot the stronger pull drags d below its final value,
+so the peak ratio rose from 1.23 to 1.53. The circuit was left as it was,
+since 0.7 us at slow_cold does not pay for that overshoot, nor for the risk of
+solver stops at the power-on reset's edge with a faster reset (note 10). The aim stays
+open on signoff/pending with these figures, and the larger Cx that the
+sampling term needs (note 21) waits for it.
+
+31. Bottom plate below its limit on the start-up at slow_cold
+-------------------------------------------------------------
+
+Judged over the whole start-up record, the bottom plate of the switched
+capacitor fell to -0.329 V at slow_cold against the -0.3 V of the
+bottom_plate rows (single run of the startup bench on the extracted analog
+block). It happens while x is pumped down to -0.28 V before the follower
+conducts, the same excursion that sets the wake's overshoot (note 30); in
+normal operation the lowest value is -0.19 to -0.24 V. A junction at -20 C
+conducts only near 0.7 V, so nothing is injected into the substrate at
+-0.33 V, but the row keeps its margin and stays open on signoff/pending until
+the start-up holds x near 0 V while the follower is off.
+
+32. Accuracy under mismatch with the switched terms
+---------------------------------------------------
+
+The offset bench held x with the mean resistor of the switched capacitor,
+and its 30 samples read 2.56% against 3% in the CI run of commit b5f010a.
+Each sample now runs switched at duty 0.45 and 0.55 from its own operating
+point. In a single run of 30 samples at typical on the extracted analog
+block, the worst output of each sample averaged 1.74% with a sigma of
+0.57%, so mean plus three sigma reads 3.47%. The records at duty 0.45 carry
+the sampling term of x, about +1.1% on average, and the mismatch of the OTA
+and of the array spreads the samples by about 0.6%. The sampling term falls
+with a larger Cx (note 21), which the wake does not yet allow (note 30), so
+the row stays open on signoff/pending with these figures.

@@ -178,6 +178,62 @@ def test_wake_release_outside_the_record_fails(tmp_path, monkeypatch):
     assert measure.main(["measure.py", "wake"]) == 1
 
 
+# drift between the last two averaging windows
+
+def test_drift_of_periodic_record_is_zero():
+    time, value = sampled(sawtooth, 12e-6)
+    assert measure.drift_pct(time, value, PERIOD, 5) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_drift_of_exponential_tail():
+    tau = 3e-6
+    time, value = sampled(lambda t: 1.0 - 0.01 * math.exp(-t / tau), 12e-6)
+
+    def mean(start, stop):
+        return 1.0 - 0.01 * tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / (stop - start)
+
+    expected = 100 * (mean(7e-6, 12e-6) / mean(2e-6, 7e-6) - 1)
+    assert measure.drift_pct(time, value, PERIOD, 5) == pytest.approx(expected, rel=1e-4)
+
+
+def test_drift_needs_two_whole_windows():
+    time, value = sampled(sawtooth, 9e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_pct(time, value, PERIOD, 5)
+
+
+def write_output_record(path, currents, stop=16e-6, step=5e-9):
+    count = int(round(stop / step))
+    with open(path, "w") as handle:
+        for k in range(count + 1):
+            t = k * step
+            handle.write(" ".join(f"{t:.9e} {current(t):.9e}" for current in currents) + "\n")
+
+
+def test_output_prints_the_worst_drift(tmp_path, monkeypatch, capsys):
+    # one output still rising 0.2% from the window before to the last
+    def rising(t):
+        return 1.0e-6 * (1.0 + 0.002 * (t > 11e-6)) * sawtooth(t)
+    write_output_record(tmp_path / "output.txt", [lambda t: 1.0e-6 * sawtooth(t)] * 3 + [rising])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "output"]) == 0
+    printed = capsys.readouterr().out
+    assert printed.count("ripple_pct = ") == 4
+    assert float(printed.split("drift_pct = ")[1].split()[0]) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_output_too_short_for_two_windows_fails(tmp_path, monkeypatch):
+    write_output_record(tmp_path / "output.txt", [lambda t: 1.0e-6 * sawtooth(t)] * 4, stop=8e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "output"]) == 1
+
+
+def test_output_with_garbled_record_fails(tmp_path, monkeypatch):
+    (tmp_path / "output.txt").write_text("0 1e-6\n1e-9 nan?\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "output"]) == 1
+
+
 # worst of several
 
 def test_worst_in_both_orders():
