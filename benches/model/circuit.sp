@@ -9,13 +9,13 @@ model circuit: whole circuit at the bench's clock, four output currents
 
 .param duty = @duty@
 
-* record as the output bench, 18 us or 18 clock periods from the balanced
+* record as the output bench, 20 us or 20 clock periods from the balanced
 * loop, the last 5 averaged and the 5 before them for the drift. The settle
-* counter starts at 10, so fast holds for the first four cycles.
-.param tstop = {max(18u, 18 / fclk)}
+* counter starts at 8, so fast holds for the first six cycles.
+.param tstop = {max(20u, 20 / fclk)}
 .param tstart = {tstop - 5 / fclk}
 .param tbefore = {tstop - 10 / fclk}
-.param preset = 10
+.param preset = 8
 .param tfast = {(16 - preset) / fclk}
 .csparam tstop = {tstop}
 .csparam tstart = {tstart}
