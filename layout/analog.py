@@ -12,7 +12,7 @@ import struct
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import METAL3, METAL4, METAL5, PAD, RAIL, TRACK, VIA3, VIA4, Drawing  # noqa: E402
+from common import METAL3, METAL4, METAL5, PAD, RAIL, TRACK, VIA3, VIA4, Drawing, rects  # noqa: E402
 
 CHILDREN = ("core", "startup", "mirror")
 PROTECTED = ("d", "vbp", "gn")
@@ -85,7 +85,7 @@ class Child:
     def __init__(self, cell, x, y):
         self.cell, self.x, self.y = cell, x, y
         self.labels = {t.text: (t.origin[0] + x, t.origin[1] + y, t.layer) for t in cell.labels}
-        self.boxes = {layer: [(x0 + x, y0 + y, x1 + x, y1 + y) for x0, y0, x1, y1 in boxes(cell, layer)]
+        self.boxes = {layer: [(x0 + x, y0 + y, x1 + x, y1 + y) for x0, y0, x1, y1 in rects(cell, layer)]
                       for layer in (METAL3, METAL4)}
         (x0, y0), (x1, y1) = cell.bounding_box()
         self.left, self.bottom, self.right, self.top = x0 + x, y0 + y, x1 + x, y1 + y
@@ -105,15 +105,6 @@ class Child:
         box = max(found, key=lambda b: max(b[2] - b[0], b[3] - b[1]))
         self.joined.append((layer, box))
         return box
-
-
-def boxes(cell, layer):
-    out = []
-    for p in cell.get_polygons(layer=layer[0], datatype=layer[1]):
-        xs = [x for x, _ in p.points]
-        ys = [y for _, y in p.points]
-        out.append((min(xs), min(ys), max(xs), max(ys)))
-    return out
 
 
 def middle(box):

@@ -2,6 +2,8 @@
 # common.py   layers, rules, via stacks and device pins of the layout scripts
 # ------------------------------------------------------------------------------
 
+import os
+
 # ------------------------------------------------------------------------------
 # Layers
 # ------------------------------------------------------------------------------
@@ -100,6 +102,15 @@ def pcell_list(items):
             params = {"w": um(item["side"]), "l": um(item["side"])}
         seen[name] = (name, item["pcell"], params)
     return list(seen.values())
+
+
+def load_devices(gdstk, library_path, block, names):
+    """The device cells of a block's library, by name; a missing one stops."""
+    devices = {c.name: c for c in gdstk.read_gds(library_path).cells}
+    missing = [name for name in names if name not in devices]
+    if missing:
+        raise SystemExit(f"{block}: {library_path} lacks {', '.join(missing)}")
+    return devices
 
 
 # ------------------------------------------------------------------------------
@@ -251,3 +262,34 @@ def geometry(item, cell):
     if item["kind"] == "tap":
         return tap_geometry(item, cell)
     return res_geometry(item, cell)
+
+
+def place_rows(gdstk, draw, rows, row_y):
+    """Each row's devices at its y, a flipped row aligned at its top edge,
+    with every device's own extra shapes."""
+    for k, placed in enumerate(rows):
+        for p in placed:
+            p.y0 = row_y[k]
+            if p.flip:
+                p.y0 = row_y[k] + max(q.height for q in placed) - p.height
+    for placed in rows:
+        for p in placed:
+            if p.flip:
+                draw.cell.add(gdstk.Reference(p.cell, (p.x, p.y0 + p.height), x_reflection=True))
+            else:
+                draw.cell.add(gdstk.Reference(p.cell, (p.x, p.y0)))
+            for shape in p.shapes():
+                draw.rect(*shape)
+
+
+def script_main(block, description, build, argv=None):
+    """Command line of a block's layout script: its device library and GDS."""
+    import argparse
+
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--devices", default=f"build/layout/{block}_devices.gds")
+    parser.add_argument("--out", default=f"build/gds/{block}.gds")
+    args = parser.parse_args(argv)
+    if not os.path.exists(args.devices):
+        raise SystemExit(f"{block}: {args.devices} is missing; run layout/devices.py in KLayout first")
+    build(args.devices, args.out)

@@ -5,7 +5,6 @@
 # Metal2. Nets in more than one channel, and every capacitor plate, are joined
 # by a Metal4 spine at an x of their own.
 
-import argparse
 import os
 import sys
 
@@ -121,10 +120,7 @@ def build(library_path, out_path):
     # imported here, because devices.py reads the tables above inside KLayout
     import gdstk
 
-    devices = {c.name: c for c in gdstk.read_gds(library_path).cells}
-    missing = [name for name, _, _ in pcell_list() if name not in devices]
-    if missing:
-        raise SystemExit(f"core: {library_path} lacks {', '.join(missing)}")
+    devices = common.load_devices(gdstk, library_path, "core", [name for name, _, _ in pcell_list()])
 
     top = gdstk.Cell("core")
     draw = Drawing(gdstk, top)
@@ -179,22 +175,8 @@ def build(library_path, out_path):
             y += max(p.height for p in rows[k])
     cap_base = y + 3.0
 
-    for k, placed in enumerate(rows):
-        for p in placed:
-            p.y0 = row_y[k]
-            if p.flip:
-                # align the actives of a flipped row at its top edge
-                p.y0 = row_y[k] + max(q.height for q in placed) - p.height
-
     # device cells and their own extra shapes
-    for placed in rows:
-        for p in placed:
-            if p.flip:
-                top.add(gdstk.Reference(p.cell, (p.x, p.y0 + p.height), x_reflection=True))
-            else:
-                top.add(gdstk.Reference(p.cell, (p.x, p.y0)))
-            for shape in p.shapes():
-                draw.rect(*shape)
+    common.place_rows(gdstk, draw, rows, row_y)
 
     # wells and thick oxide over whole rows
     for k, (row, placed) in enumerate(zip(ROWS, rows)):
@@ -350,13 +332,7 @@ def place_caps(gdstk, draw, devices, y_above):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw the reference core")
-    parser.add_argument("--devices", default="build/layout/core_devices.gds")
-    parser.add_argument("--out", default="build/gds/core.gds")
-    args = parser.parse_args(argv)
-    if not os.path.exists(args.devices):
-        raise SystemExit(f"core: {args.devices} is missing; run layout/devices.py in KLayout first")
-    build(args.devices, args.out)
+    common.script_main("core", "draw the reference core", build, argv)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,6 @@
 # column and the upper rows, the steering keeps to its four slots and the lower
 # rows, and the lines that pass between the two keep to the right column.
 
-import argparse
 import os
 import sys
 
@@ -222,10 +221,7 @@ def build(library_path, out_path):
     # imported here, because devices.py reads the tables above inside KLayout
     import gdstk
 
-    devices = {c.name: c for c in gdstk.read_gds(library_path).cells}
-    missing = [name for name, _, _ in pcell_list() if name not in devices]
-    if missing:
-        raise SystemExit(f"mirror: {library_path} lacks {', '.join(missing)}")
+    devices = common.load_devices(gdstk, library_path, "mirror", [name for name, _, _ in pcell_list()])
 
     top = gdstk.Cell("mirror")
     draw = Drawing(gdstk, top)
@@ -283,22 +279,8 @@ def build(library_path, out_path):
             row_y.append(y)
             y += max(p.height for p in rows[k])
 
-    for k, placed in enumerate(rows):
-        for p in placed:
-            p.y0 = row_y[k]
-            if p.flip:
-                # align the actives of a flipped row at its top edge
-                p.y0 = row_y[k] + max(q.height for q in placed) - p.height
-
     # device cells and their own extra shapes
-    for placed in rows:
-        for p in placed:
-            if p.flip:
-                top.add(gdstk.Reference(p.cell, (p.x, p.y0 + p.height), x_reflection=True))
-            else:
-                top.add(gdstk.Reference(p.cell, (p.x, p.y0)))
-            for shape in p.shapes():
-                draw.rect(*shape)
+    common.place_rows(gdstk, draw, rows, row_y)
 
     # wells and thick oxide, one shape over each run of rows that need it
     for key, layer, margin in (("well", NWELL, 0.0), ("thick", TGO, 0.3)):
@@ -530,13 +512,7 @@ def between_box(a, b):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw the distribution mirror")
-    parser.add_argument("--devices", default="build/layout/mirror_devices.gds")
-    parser.add_argument("--out", default="build/gds/mirror.gds")
-    args = parser.parse_args(argv)
-    if not os.path.exists(args.devices):
-        raise SystemExit(f"mirror: {args.devices} is missing; run layout/devices.py in KLayout first")
-    build(args.devices, args.out)
+    common.script_main("mirror", "draw the distribution mirror", build, argv)
 
 
 if __name__ == "__main__":

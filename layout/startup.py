@@ -6,7 +6,6 @@
 # spines. Those of vss and the switched nets stand left of the rows and that
 # of vdd right of them, the others above their own pins.
 
-import argparse
 import os
 import sys
 
@@ -197,10 +196,7 @@ def build(library_path, out_path):
     # imported here, because devices.py reads the tables above inside KLayout
     import gdstk
 
-    devices = {c.name: c for c in gdstk.read_gds(library_path).cells}
-    missing = [name for name, _, _ in pcell_list() if name not in devices]
-    if missing:
-        raise SystemExit(f"startup: {library_path} lacks {', '.join(missing)}")
+    devices = common.load_devices(gdstk, library_path, "startup", [name for name, _, _ in pcell_list()])
 
     top = gdstk.Cell("startup")
     draw = Drawing(gdstk, top)
@@ -464,13 +460,7 @@ def shield_faults(wires):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="draw the start-up")
-    parser.add_argument("--devices", default="build/layout/startup_devices.gds")
-    parser.add_argument("--out", default="build/gds/startup.gds")
-    args = parser.parse_args(argv)
-    if not os.path.exists(args.devices):
-        raise SystemExit(f"startup: {args.devices} is missing; run layout/devices.py in KLayout first")
-    build(args.devices, args.out)
+    common.script_main("startup", "draw the start-up", build, argv)
 
 
 if __name__ == "__main__":
