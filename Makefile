@@ -11,7 +11,7 @@ TABLES := build/sizing
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check pytest numpy gdstk klayout matplotlib
 
-# whole circuit at typical, four output currents, extracted core
+# whole circuit at typical, four output currents, extracted analog block
 # signoff prints nothing until the transient ends, so the elapsed time is
 # printed every 30 s meanwhile.
 run: layout
@@ -20,7 +20,7 @@ run: layout
 	pid=$$!; start=$$(date +%s); \
 	while kill -0 $$pid 2>/dev/null; do \
 	  sleep 30; kill -0 $$pid 2>/dev/null && \
-	  echo "output bench at typical, 30.5 us simulated, running for $$(( $$(date +%s) - start )) s"; \
+	  echo "output bench at typical, 20 us simulated, running for $$(( $$(date +%s) - start )) s"; \
 	done; \
 	wait $$pid; status=$$?; cat build/run.log; exit $$status
 

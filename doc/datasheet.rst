@@ -21,7 +21,10 @@ virtual ground x every clock cycle. A two-stage Miller OTA with PMOS inputs
 holds x at 0 V through an NMOS follower, whose current returns through a
 cascoded PMOS diode at d. Cd on d absorbs the clock ripple before the diode,
 two RC sections filter d to vbp, and a wide-swing cascoded mirror copies the
-diode current to the four outputs and to the test pad. The bottom-plate
+diode current to the four outputs and to the test pad. The diode lies in the
+mirror, in one array with the four source devices, and the last filter
+capacitor sits at their gates, so the line from the core carries d and vbp
+between vss shields. The bottom-plate
 switches take the early phases ph1 and ph2 straight from the start gates of
 the phase generator, and the top-plate switches take the late phases ph1d and
 ph2d two delay cells later, so the bottom plate is always switched first and
@@ -38,8 +41,10 @@ across each 214 kOhm resistor of the RC sections while the loop settles.
                     │ en, clk_g                                                   │
    test_en, test_sel ───────────────► phases (ph1 ph1d ph2 ph2d, fast, sel1..4) ◄─┘
                                            │
-   vref ──► core: switched C ─► x ─► OTA ─► gn ─► follower ─► d (Cd) ─► RC ─► RC ─► vbp ──► mirror ──► iout1..4
-                 ▲                          ▲                 │                     vcas ◄─┘      └──► atest
+   vref ──► core: switched C ─► x ─► OTA ─► gn ─► follower ─► d (Cd) ─► RC ─► RC ─► vbp
+                 ▲                          ▲                 │                           │
+                 │                          │                 └──► mirror: diode ◄────────┘ (Xc2 at the gates)
+                 │                          │                      and four sources in one array ──► iout1..4, atest
                  └── startup (senses a follower replica, pulls d, lifts gn until the follower conducts)
 
 2. Ports
@@ -148,16 +153,20 @@ CI and reported in the crossing runs document.
 -----------------------------
 
 Every figure in this section comes from the clean-clone CI run of commit
-b5f010a (``.ci/run`` with an empty HOME, 2026-12-25, 2,732 s on eight cores
-that it shared with two runs of the model sweep), in which
-``signoff run signoff/pudscbias.toml`` ended SIGNOFF OPEN with one project
-row of the model's error terms on the pending list (section 8) and
-``signoff run signoff/core.toml`` ended SIGNOFF PASS. The
-core is drawn and every whole-circuit figure comes from the core as
-extracted from its layout, with the other blocks (enable, sleep, phases,
-startup, mirror and the pad cell) as schematic. The phase logic is the
-netlist that the stock flow routed (section 7). Block benches that hold no
-core are schematic alone. The accuracy rows are judged with nominal devices.
+e92af01 (``.ci/run`` with an empty HOME, 2026-12-25, about 2,790 s on eight
+cores). Its ``signoff run signoff/pudscbias.toml`` ended SIGNOFF FAIL on
+model_injection alone, which then went on signoff/pending with the other
+open rows (section 8), and the configurations of the core, the mirror, the
+start-up and the analog block ended SIGNOFF PASS. Every
+whole-circuit figure comes from the analog block (core, start-up, mirror and
+their route) as extracted from its layout, with the enable, sleep and phases
+blocks and the pad cell as schematics. The phase logic is the netlist that
+the stock flow routed (section 7). Benches of the mirror or the start-up
+alone simulate their schematics in this run, and their own configurations
+run them on the extracted blocks. The accuracy rows are judged with nominal
+devices. The output, line and model records start from the balanced loop
+with the settle counter preset, and each prints its drift into its last
+window, which its own row holds.
 
 The rows of the specification are listed first.
 
@@ -172,65 +181,65 @@ The rows of the specification are listed first.
      - slow_cold
      - fast_hot
    * - function_typical, each output
-     - extracted core
+     - extracted analog
      - 0.97 to 1.03 uA
-     - 1.00802 uA
+     - 1.01 uA
      - not judged
      - not judged
    * - accuracy, worst output against the corner's Vref·fck·C
-     - extracted core
+     - extracted analog
      - 3% at most
-     - 0.489%
-     - 0.682%
-     - 0.178%
+     - 0.457%
+     - 0.590%
+     - 0.160%
    * - line, 1.14 to 1.26 V
-     - extracted core
+     - extracted analog
      - 1% at most
-     - 0.071%
-     - 0.116%
-     - 0.054%
+     - 0.022%
+     - 0.026%
+     - 0.015%
    * - ripple, peak to peak over the mean
-     - extracted core
+     - extracted analog
      - 2% at most
-     - 0.835%
+     - 0.847%
+     - 0.847%
      - 0.831%
-     - 0.822%
-   * - wake, pd falling to within 1%
-     - extracted core
+   * - wake, pd falling at its worst phase to within 1%
+     - extracted analog
      - 20 us at most
-     - 17 us
-     - 19 us
-     - 17 us
+     - 17.0 us
+     - 18.0 us
+     - 17.0 us
    * - supply
-     - extracted core
+     - extracted analog
      - 20 uA at most
      - 9.12 uA
      - not judged
      - not judged
    * - powerdown
-     - extracted core
+     - extracted analog
      - 10 nA at most
      - not judged
      - not judged
-     - 4.31 nA
+     - 4.34 nA
    * - stability, phase margin, worse switch state
-     - extracted core
+     - extracted analog
      - 55 deg at least
      - 78.5 deg
-     - 86.5 deg
+     - 86.4 deg
      - 70.2 deg
    * - startup, end of the supply ramp to within 1%
-     - extracted core
+     - extracted analog
      - 50 us at most
-     - 15 us
-     - 18 us
-     - 13 us
+     - 17.0 us
+     - 19.0 us
+     - 14.0 us
    * - model, model against transistors at 1 MHz
-     - model, extracted core
+     - model, extracted analog
      - 1% at most
-     - 0.039%
-     - 0.065%
-     - 0.025%
+     - 0.029%
+     - 0.066%
+     - 0.055%
 
 The project's own rows follow. They hold the budgets of the design and the
 conditions that the specification's rows rest on.
@@ -248,57 +257,81 @@ conditions that the specification's rows rest on.
    * - mismatch, branch sigma of 30 samples
      - schematic
      - 1.5% at most
-     - 0.679%
+     - 0.629%
      - not judged
      - not judged
    * - pad_match (stretch), vpad 0.3 / 0.9 V
      - schematic
      - 1% at most
      - 0.011 / 0.029%
-     - 0.059 / 0.005%
+     - 0.059 / 0.0050%
      - 0.265 / 0.086%
    * - accuracy_duty, clk duty 45% / 55%
-     - extracted core
+     - extracted analog
      - 3% at most
-     - 1.042 / 0.123%
-     - 1.197 / 0.094%
-     - 0.752 / 0.444%
-   * - accuracy_mismatch, mean plus 3 sigma of 30 samples
-     - extracted core
+     - 1.01 / 0.160%
+     - 1.11 / 0.0031%
+     - 0.737 / 0.464%
+   * - accuracy_mismatch, mean plus 3 sigma of 30 samples, switched at duty 0.45 and 0.55 (open)
+     - extracted analog
      - 3% at most
-     - 2.56%
+     - 3.47%
      - not judged
      - not judged
+   * - ripple_coupled, 0.25 fF from ph2 onto vbp
+     - extracted analog
+     - 2% at most
+     - not judged
+     - not judged
+     - 1.09%
    * - wake_final, settled current after wake
-     - extracted core
+     - extracted analog
      - 3% at most
-     - 0.51%
-     - 0.71%
-     - 0.19%
+     - 0.505%
+     - 0.706%
+     - 0.200%
+   * - wake_margin, wake with 3 us of margin (open)
+     - extracted analog
+     - 17 us at most
+     - 17.0 us
+     - 18.0 us
+     - 17.0 us
    * - startup_final, settled current after the ramp
-     - extracted core
+     - extracted analog
      - 3% at most
-     - 0.48%
-     - 0.68%
-     - 0.16%
+     - 0.496%
+     - 0.740%
+     - 0.175%
    * - wake_fast, fast after wake
-     - extracted core
+     - extracted analog
      - 14 to 15.5 us
      - 14.5 us
      - 14.5 us
      - 14.5 us
    * - startup_fast, fast after the ramp
-     - extracted core
+     - extracted analog
      - 14 to 15.5 us
      - 14.5 us
      - 14.5 us
      - 14.5 us
-   * - bottom_plate, lowest voltage
-     - extracted core
+   * - bottom_plate, lowest voltage in normal operation
+     - extracted analog
      - -0.3 V at least
      - -0.166 V
      - -0.141 V
      - -0.187 V
+   * - bottom_plate_wake, over the wake record
+     - extracted analog
+     - -0.3 V at least
+     - -0.244 V
+     - -0.255 V
+     - -0.241 V
+   * - bottom_plate_startup, over the start-up record (open)
+     - extracted analog
+     - -0.3 V at least
+     - -0.329 V
+     - -0.329 V
+     - -0.286 V
    * - startup_release, at -20 / 85 C
      - schematic
      - 0.15 uA at most
@@ -308,65 +341,67 @@ conditions that the specification's rows rest on.
    * - mirror_ratio, each output against the diode
      - schematic
      - 0.3% at most
-     - 0.064%
-     - 0.036%
-     - 0.130%
+     - 0.024%
+     - 0.0078%
+     - 0.094%
    * - nonoverlap
      - schematic, routed logic
      - 0.5 ns at least
      - 0.855 ns
-     - 1.045 ns
+     - 1.04 ns
      - 0.740 ns
    * - early_late
      - schematic, routed logic
      - 0.3 ns at least
      - 0.930 ns
-     - 1.129 ns
+     - 1.13 ns
      - 0.819 ns
    * - close_order
      - schematic, routed logic
      - 0.3 ns at least
      - 0.960 ns
-     - 1.172 ns
+     - 1.17 ns
      - 0.840 ns
    * - fast_count, both wakes
      - schematic, routed logic
      - exactly 15
-     - 15
-     - 15
-     - 15
+     - 15.0
+     - 15.0
+     - 15.0
    * - phases_powerdown, every output below 0.1 V with en low
      - schematic, routed logic
      - 1
      - 1
      - 1
      - 1
-   * - core_balance (core configuration)
-     - extracted core
-     - -1 to 1%
-     - -0.130%
-     - -0.132%
-     - -0.185%
+   * - output_settled, drift into the last window
+     - extracted analog
+     - 0.05% at most
+     - 0.015%
+     - 0.019%
+     - 0.0072%
+   * - line_settled_low / line_settled, drift at 1.14 / 1.26 V
+     - extracted analog
+     - 0.02% at most
+     - 0.0055 / 0.0058%
+     - 0.0091 / 0.0079%
+     - 0.0010 / 0.0050%
 
-In the CI run of commit bb14e80, with 306 kOhm filter resistors, the
-extracted core added about 0.1% to the accuracy at every corner against the
-core as schematic (sign-off run of commit bfb196d). The
-extracted netlist of that run held 3.6 fF from the top to the bottom plate
-of the switched capacitor, in parallel with C, which is worth 0.18%, and
-that of commit b5f010a holds 3.7 fF. No run separated it from the other
-parasitics. The error at duty 45% exceeds that
-at 55%, because x at the opening of ph2 lies further above its average when
-ph2 is short. The model bench's loop runs at typical put that sampling term
-at 1.27, 0.73 and 0.13% for duty 0.45, 0.5 and 0.55 (section 8).
+The line figure was 0.05 to 0.12% in the earlier CI runs, whose windows at
+1.14 V still held the tail of the wake. From the settled start it reads
+about 0.02% at every corner. The error at duty 45% exceeds that at 55%,
+because x at the opening of ph2 lies further above its average when ph2 is
+short, and the sampling term stands on the pending list (section 8).
 
-accuracy_mismatch rose from 2.08% in the CI run of commit bb14e80 to 2.56%.
-Its 30 samples drew other device values once the extracted netlist changed
-with the filter resistors, and the first eight samples of the two runs are
-unrelated. The mean of the error stayed at 0.92 to 0.94%, and its sigma
-rose from 0.38 to 0.54%. No run separated chance from cause.
+accuracy_mismatch now runs every sample switched at both ends of the duty
+range from its own operating point, so it carries the sampling, averaging
+and injection terms that the mean resistor of the earlier bench left out.
+Its worst output averages 1.74% with a sigma of 0.57% over the
+30 samples, and mean plus three sigma misses the 3% line. The row is open on
+signoff/pending and waits on the same larger Cx as the sampling term.
 
 The output current against the supply is plotted below, from the line bench
-of the CI run of commit b5f010a.
+of the CI run of commit b5f010a, with the earlier windows.
 
 .. image:: supply.png
    :alt: change of each output from 1.14 to 1.26 V at every corner
@@ -380,7 +415,7 @@ header then cuts the rail vdd_sw of the phase logic and a discharge device
 empties it, so every flip-flop loses its state. The sleep block clamps every
 phase, fast and select line low, the power-down devices of the core and the
 mirror turn every current off, and vcas is pulled to vss so the cascode of
-the core's diode stays on through the next wake.
+the diode stays on through the next wake.
 
 When pd falls, the rail comes up and the power-on reset raises ready once
 vdd_sw can drive the logic. The start-up pulls d and, through a switch, vbp
@@ -390,10 +425,16 @@ d cannot create. The settle counter releases on the first falling clock
 edge after ready and holds fast for 15 rising edges, and while fast is high
 each 214 kOhm resistor of the filter is bypassed by a 77 kOhm path.
 
-The wake and start-up figures of the same CI run are listed below. The wake
-is timed from pd falling and the start-up from the end of a 20 us supply
-ramp, each to the end of the last clock cycle whose average lies more than
-1% from the final current.
+The counter starts on the first falling clock edge after ready, so the
+wake depends on the phase of pd against the clock by up to one period. The
+wake bench first measures the reset's delay at its corner and then releases
+pd so that ready rises 20 ns after a falling clock edge, which is the worst
+phase, since the counter then waits one whole period. The wake and start-up
+figures of the same CI run are listed below, from the extracted analog
+block. The wake is timed from pd
+falling and the start-up from the end of a 20 us supply ramp, each to the
+end of the last clock cycle whose average lies more than 1% from the final
+current.
 
 .. list-table::
    :header-rows: 1
@@ -402,30 +443,43 @@ ramp, each to the end of the last clock cycle whose average lies more than
      - typical
      - slow_cold
      - fast_hot
-   * - wake to within 1%
+   * - reset delay, pd falling to ready
+     - 0.31 us
+     - 0.68 us
+     - 0.19 us
+   * - wake to within 1%, pd at its worst phase
      - 17 us
-     - 19 us
+     - 18 us
      - 17 us
    * - start-up to within 1%
-     - 15 us
-     - 18 us
-     - 13 us
+     - 17 us
+     - 19 us
+     - 14 us
    * - fast after release, wake and start-up
      - 14.5 us
      - 14.5 us
      - 14.5 us
    * - highest output over final on wake (peak_ratio)
-     - 1.23
-     - 1.28
-     - 1.22
+     - 1.30
+     - 1.34
+     - 1.37
    * - lowest x on wake and on start-up
-     - -0.15 V, -0.22 V
-     - -0.20 V, -0.27 V
-     - -0.12 V, -0.11 V
+     - -0.15 V, -0.25 V
+     - -0.19 V, -0.28 V
+     - -0.12 V, -0.10 V
+   * - lowest bottom plate on wake and on start-up
+     - -0.244 V, -0.329 V
+     - -0.255 V, -0.329 V
+     - -0.241 V, -0.286 V
 
 On wake x falls below ground before the OTA has lifted gn, and repaying that
 charge keeps the outputs 20 to 30% high through most of fast. The wake
-therefore has only one clock cycle of margin at slow_cold. The plot shows
+therefore has two clock cycles of margin at slow_cold, against the three
+microseconds aimed at (wake_margin, open on signoff/pending). On the supply
+ramp x falls further, and the bottom plate of the switched capacitor reaches
+-0.329 V against the -0.3 V of its row (bottom_plate_startup, open). A
+junction at these temperatures conducts only near 0.7 V, so nothing is
+injected into the substrate, but the row keeps its margin. The plot shows
 the cycle averages of output 1 against Vref·fck·C.
 
 .. image:: settling.png
@@ -560,8 +614,9 @@ raises the output:
 
 The terms and the block runs that give their parameters are listed below.
 Every block run is made by the model's own bench (benches/model.py) at the
-same corner, on the same netlist as the transistor benches, with the core
-extracted.
+same corner, on the same netlist as the transistor benches. The closed-loop
+and switch runs hold the analog block (core, start-up and mirror) as
+extracted, the mirror sweep and the OTA run their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -574,8 +629,8 @@ extracted.
      - ε_s = (V_x at the opening of ph2 − mean of V_x) / Vref, because the
        switched capacitor takes C·(Vref + V_x) at that instant while the OTA
        holds only the average of x
-     - core in closed loop with its phases from sources through 1 kOhm and
-       the phase lines, at duties 0.45, 0.5 and 0.55
+     - analog block in closed loop with its phases from sources through
+       1 kOhm and the phase lines, at duties 0.45, 0.5 and 0.55
    * - OTA
      - ε_ota = (V_os + (V_gn − V_gn0) / A + ΔV_ripple) / Vref, the input offset,
        the finite gain A that moves the output from its null V_gn0 to V_gn,
@@ -599,7 +654,7 @@ extracted.
    * - mirror
      - ε_m,k = I_k / I_diode − 1 for each output at the same gate voltage,
        cascodes at vload
-     - mirror on the drawn diode, swept from 0.3 to 2.6 uA
+     - mirror on its own diode, swept from 0.3 to 2.6 uA
 
 Charge injection moves a fixed charge each cycle, so its share holds at any
 clock. The waveforms of x and d keep their shape against the clock period
@@ -617,7 +672,7 @@ block runs alone, and each is held by a row to its line of the error budget.
 
 The model against the transistors and the terms of the model at each corner
 are listed below, from the model and model_terms benches of the CI run of
-commit b5f010a. The currents are those of output 1. All four outputs read
+commit e92af01. The currents are those of output 1. All four outputs read
 the same to the printed digits.
 
 .. list-table::
@@ -632,38 +687,36 @@ the same to the printed digits.
      - 1.10285 uA
      - 0.90338 uA
    * - model
-     - 1.00762 uA
-     - 1.10966 uA
-     - 0.90477 uA
+     - 1.00799 uA
+     - 1.11008 uA
+     - 0.90532 uA
    * - transistors, whole circuit
-     - 1.00802 uA
-     - 1.11038 uA
-     - 0.90500 uA
+     - 1.00769 uA
+     - 1.10935 uA
+     - 0.90483 uA
    * - model against transistors (row model, 1% at most)
-     - 0.039%
-     - 0.065%
-     - 0.025%
+     - 0.029%
+     - 0.066%
+     - 0.055%
    * - x at the ph2 opening, mean of x
-     - 2.94 mV, -0.70 mV
-     - 3.76 mV, -0.86 mV
-     - 2.07 mV, -0.63 mV
+     - 2.93 mV, -0.701 mV
+     - 3.75 mV, -0.861 mV
+     - 2.06 mV, -0.631 mV
    * - OTA alone, offset and gain
      - -0.024 mV, 64.1 dB
      - -0.027 mV, 64.9 dB
-     - -0.042 mV, 59.9 dB
+     - -0.041 mV, 60.0 dB
    * - leakage into x, d and the filter
-     - 87, 10, 101 pA
-     - 39, 5, 46 pA
-     - 213, 30, 248 pA
+     - 86.7, 9.85, 101.4 pA
+     - 38.6, 5.19, 50.0 pA
+     - 213.6, 30.1, 248.1 pA
 
 Each term is held by a row to its line of the error budget. The sampling
 term misses its line at every corner and stands on the pending list,
 because Cx is 14.7 pF against the 15 to 20 pF that the budget assumes. Trial
 runs with a larger Cx met the line only where the wake at slow_cold took
-21 us (failure note 21). The leakage term met its line once the filter
-resistors were cut from 306 to 214 kOhm, which doubled the ripple to about
-0.83%. The sum of the terms leaves the accuracy rows at 0.49, 0.68 and 0.18%
-against 3%.
+21 us (failure note 21). The same term, at duty 0.45, sets the miss of
+accuracy_mismatch (section 4).
 
 .. list-table::
    :header-rows: 1
@@ -676,41 +729,46 @@ against 3%.
      - slow_cold
      - fast_hot
    * - model_sampling
-     - extracted core
+     - extracted analog
      - -0.5 to 0.5%
-     - +0.728%
-     - +0.925%
-     - +0.541%
+     - +0.726%
+     - +0.923%
+     - +0.538%
    * - model_ota
-     - extracted core
+     - extracted analog
      - -0.2 to 0.2%
      - -0.141%
      - -0.146%
      - -0.184%
    * - model_injection
-     - extracted core
+     - extracted analog
      - -0.05 to 0.05%
-     - +0.046%
-     - +0.046%
-     - +0.029%
+     - +0.044%
+     - +0.047%
+     - +0.058%
    * - model_averaging
-     - extracted core
+     - extracted analog
      - -0.3 to 0.3%
-     - -0.106%
-     - -0.172%
-     - -0.063%
+     - -0.105%
+     - -0.170%
+     - -0.062%
    * - model_mirror
-     - extracted core
+     - schematic mirror
      - -0.3 to 0.3%
-     - +0.002%
-     - +0.005%
-     - +0.006%
+     - +0.041%
+     - +0.046%
+     - +0.039%
    * - model_leakage
-     - extracted core
+     - extracted analog
      - -0.2 to 0.2%
      - -0.079%
-     - -0.040%
+     - -0.042%
      - -0.175%
+
+The injection row can resolve about 0.03%. The switch deck integrates the
+charge of the source that holds x, and failure note 22 found that charge
+moving by that much with the solver's tolerance, so a reading within 0.03%
+of the 0.05% line does not tell a met line from a missed one.
 
 Two planted faults move the OTA term. second_stage_width draws the OTA's
 second stage at twice the width of its mirror load in the schematic and the
@@ -751,8 +809,11 @@ lists output 1 of each point. All four outputs agree to the printed digits.
      - 1.00187 uA
      - 0.025%
 
-The sweep was run once on commit b5f010a, at the same time as its CI run. Its 1 MHz point reads the same currents as the CI run. Every point lies
-within 0.06% of the transistors, against the 1% of the model row.
+The sweep was run once on commit b5f010a, at the same time as its CI run,
+before the diode moved into the mirror and the records started from the
+balanced loop, and was not run again on commit e92af01. Its 1 MHz point read
+the same currents as that CI run. Every point lies within 0.06% of the
+transistors, against the 1% of the model row.
 
 .. image:: clock.png
    :alt: output current against clock frequency and duty, transistors and model
@@ -825,17 +886,23 @@ extracted core, before commit bb14e80, with 306 kOhm filter resistors), the outp
 fingers of the diode made 38% each and the rppd filter segments about 22%.
 Noise from vref and the supply is not included.
 
-10. Layout of the core
-----------------------
+10. Layout
+----------
 
-The reference core, from the phase switches to the filtered vbp and
-including the OTA, is drawn by layout/core.py from the kit's PCells, which
-layout/devices.py writes inside KLayout. ``make layout`` builds
-build/gds/core.gds, and every whole-circuit bench simulates the core as
-extracted from it.
+The analog part of the block is drawn from the kit's PCells, which
+layout/devices.py writes inside KLayout one block at a time. layout/core.py,
+layout/mirror.py and layout/startup.py place and wire their blocks, and
+layout/analog.py places the three and draws the route between them. ``make
+layout`` builds every GDS, and every whole-circuit bench simulates the
+analog block as extracted from build/gds/analog.gds. The enable, sleep and
+phases blocks and the top level are not drawn yet.
 
-.. image:: core_layout.png
-   :alt: layout of the reference core
+.. image:: analog_layout.png
+   :alt: layout of the analog block with the core at the left, the start-up
+         below the route and the mirror at the right
+
+10.1 Core
+~~~~~~~~~
 
 The device rows run from the rppd resistors at the bottom up through the
 thick-oxide PMOS, the OTA's PMOS, its NMOS mirror and second stage, and the
@@ -848,37 +915,100 @@ halves in the order ABBA, with a tie at the centre and a dummy at each end.
 
 The switched lines keep to the outer edges of every channel, next to the
 device rows, with a vss track between them and the quiet nets in the
-middle, so no phase line, fast or fast_b runs beside d, f1, vbp or tail. The
-diode, filter and tail capacitors and one half of Cx lie over the device
-rows with their bottom plates at vdd or vss. The switched capacitor, the
-other half of Cx and the Miller capacitor lie above the phase channel, so no
+middle, so no phase line, fast or fast_b runs beside d, f1, vbp or tail. Cd,
+the filter and tail capacitors and one half of Cx lie over the device rows
+with their bottom plates at vdd or vss. The switched capacitor, the other
+half of Cx and the Miller capacitor lie above the phase channel, so no
 switched line runs under a plate of the switched capacitor or under cz.
 
-`signoff run signoff/core.toml` checks the drawn block. Its figures are
-listed below.
+.. image:: core_layout.png
+   :alt: layout of the reference core
+
+10.2 Mirror
+~~~~~~~~~~~
+
+The reference diode and the four source devices form one row, each device
+drawn as two halves of 4/5 um in the order S1 S2 D S3 S4 S4 S3 D S2 S1, with
+a dummy at each end. Every pair of halves is mirrored about the centre of
+the row, so the five devices share their centroid and each half has a
+device of the array or a dummy on both sides. An n-well tie strip runs the
+length of the array in the row above it, beside the sink copy, so no tie
+sits inside the array. The diode's cascode shares the row of the four
+output cascodes, and the test cascodes, the steering, the cascode bias and
+the power-down devices have rows of their own. Xc2 lies over the bias rows
+at the left end, next to the array, with its top plate on vbp. vbp, vcas
+and d never share a channel with a switched line without a vdd or vss track
+between them, and the script stops when one would.
+
+.. image:: mirror_layout.png
+   :alt: layout of the distribution mirror with the source array in the middle
+
+10.3 Start-up and route
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The start-up is drawn in four rows: the long reference devices, their
+continuation with the hold device, the thick-oxide NMOS devices, and a row
+of the equalising switch, the thin-oxide PMOS devices and the thick-oxide
+logic. Every 40 um device carries a tie strip under its gate, and a vdd or
+vss track separates d, gn and vbp from en, en_b, kick, kick_b and inj_b.
+
+.. image:: startup_layout.png
+   :alt: layout of the start-up
+
+d, vbp and gn leave the core at the right ends of their tracks in its
+lowest channel and run east on Metal3, each between vss shields. The
+start-up takes its three ports on risers from below, and the mirror sits at
+the end of the route with its d port on the d track. en and en_b run round
+the bottom of the block, and the select lines leave the mirror downwards,
+so no enable or select line runs beside or across d, vbp or gn.
+
+10.4 Checks
+~~~~~~~~~~~
+
+Each drawn block has a configuration of its own, which runs the kit's DRC,
+netgen's LVS against its schematic, the extraction and one bench on the
+block alone. Their figures are listed below.
 
 .. list-table::
    :header-rows: 1
+   :widths: 16 16 16 52
 
-   * - Check
-     - Result
-   * - KLayout DRC of the kit
-     - no error
-   * - netgen LVS against spice/core.spice and spice/ota.spice
-     - 41 devices and 16 ports match
-   * - area
-     - 44,291 um2 (193 by 229 um)
-   * - extracted wiring capacitance
-     - 1,288 fF
-   * - core_balance, one mirror source copy against Vref·fck·C, switched capacitor as its mean resistor
-     - -0.13 to -0.19% (1% at most)
-   * - latchup_rule, N+ outside a well beyond 20 um of a substrate tie (layout/rules.py)
-     - 0
-   * - wide_space_rule, spaces beside wide Metal1 to TopMetal2 lines (layout/rules.py)
-     - 0
+   * - Block
+     - Area
+     - Wiring
+     - Row on the block alone, typical / slow_cold / fast_hot
+   * - core
+     - 44,291 um2
+     - 1,137 fF
+     - core_balance, a copy of one source device against Vref·fck·C with the
+       switched capacitor as its mean resistor and the mirror's diode beside
+       it: -0.130 / -0.132 / -0.186% (1% at most)
+   * - mirror
+     - 9,350 um2
+     - 466 fF
+     - mirror_alone_ratio, each output against the mirror's own diode:
+       0.022 / 0.008 / 0.085% (0.3% at most)
+   * - startup
+     - 5,232 um2
+     - 274 fF
+     - startup_alone_release, follower current below which the start-up
+       holds on: 0.052 / 0.032 / 0.078 uA (0.15 uA at most)
+   * - analog
+     - 90,187 um2
+     - 2,024 fF
+     - analog_balance, each output against Vref·fck·C with the switched
+       capacitor as its mean resistor: -0.174 / -0.160 / -0.266% (-1 to 1%)
 
-The figures come from the CI run of commit b5f010a, whose
-``signoff run signoff/core.toml`` ended SIGNOFF PASS, and from its rule
-script on the same GDS. Moving the substrate tie from the middle of the
-mirror row to its end (the planted fault tie_out_of_reach) leaves parts of
-four mirror devices beyond 20 um, and latchup_rule reads 4.
+Each configuration ended SIGNOFF PASS in the CI run of commit e92af01, with
+no DRC error and a netgen LVS match, the mirror's source devices merged from
+their halves. The route adds about 148 fF to the wiring of the three blocks.
+Its extraction holds no capacitance from a phase line to d or vbp. The
+largest couplings of a switched line to vbp in the analog block are 0.09 fF
+from en and 0.08 fF from fast_b, and to d 0.46 fF from fast and 0.43 fF
+from fast_b, almost all of it inside the core and the start-up.
+
+The own rule script (layout/rules.py) runs on build/gds/analog.gds in the
+sign-off run and reads no latch-up and no wide-space violation. Moving the
+substrate tie from the middle of the core's OTA mirror row to its end (the
+planted fault tie_out_of_reach) leaves parts of four devices beyond 20 um,
+and latchup_rule reads 4.

@@ -294,7 +294,9 @@ from those single runs and not from sign-off.
        mirror at the source gates. With it there, 2 fF from ph2 read 6.4%
        and 1 fF 3.4% at fast_hot, so the row holds a stand-in of 0.25 fF,
        about three times the largest coupling of any switched line to vbp
-       in the extraction (0.09 fF from en).
+       in the extraction (0.09 fF from en). It reads
+       1.09% in the CI run of commit
+       e92af01.
      - ripple_coupled (output bench at fast_hot with 0.25 fF from ph2 to
        vbp); DRC, LVS and extraction in ``signoff run signoff/analog.toml``
    * - D2
@@ -307,7 +309,10 @@ from those single runs and not from sign-off.
        bench switch then lets go, and the same sample runs switched for
        12 clock periods at duty 0.45 and at 0.55. Its worst output over
        both records is the figure. The drift between the last two windows
-       of two periods is held to 0.1% in every sample.
+       of two periods is held to 0.1% in every sample. The statistic then
+       reads 3.47% in the CI run of commit
+       e92af01 and stands open on signoff/pending, because the records at
+       duty 0.45 carry the sampling term that the resistor left out.
      - offset bench (accuracy_mismatch and accuracy_mismatch_drift,
        30 samples)
    * - D3
@@ -315,8 +320,11 @@ from those single runs and not from sign-off.
        -0.116%, while a record with the supply held at 1.14 V already moved
        -0.137% between them, so the figure measured the wake's tail.
      - minor, false figure
-     - Both windows of the line bench sit on settled states, and the bench
-       prints its drift at 1.14 V before the step.
+     - The line bench starts from the balanced loop at 1.14 V, so both of
+       its windows sit on settled states, and it prints its drift at 1.14 V
+       and at 1.26 V. The figure reads 0.022,
+       0.026 and 0.015% in the CI run of
+       commit e92af01.
      - line bench (line and its drift row)
    * - D4
      - pd fell on a rising clock edge, which is the best phase at typical and

@@ -511,8 +511,9 @@ record. The injector stays at 0.3/5 um.
 30. Wake above the aimed margin
 -------------------------------
 
-The wake row reads 19 us at slow_cold with pd released at the worst phase
-of the clock, against the 17 us that would leave 3 us of margin. The record
+With pd released at the worst phase of the clock, the wake row reads 18 us
+at slow_cold on the extracted analog block, and 19.2 us on schematic copies
+of the blocks, against the 17 us that would leave 3 us of margin. The record
 at slow_cold shows where the time goes. The OTA's tail takes its bias from
 d, so gn stays near 0.33 V until the start-up has pulled d below about
 0.7 V, 2.5 us after release. gn then rises at about 50 mV/us, the switched
@@ -565,9 +566,9 @@ sampling term needs (note 21) waits for it.
 -------------------------------------------------------------
 
 Judged over the whole start-up record, the bottom plate of the switched
-capacitor fell to -0.329 V at slow_cold against the -0.3 V of the
-bottom_plate rows (single run of the startup bench on the extracted analog
-block). It happens while x is pumped down to -0.28 V before the follower
+capacitor fell to -0.329 V at typical and at slow_cold against the -0.3 V of
+the bottom_plate rows, and to -0.286 V at fast_hot (startup bench on the
+extracted analog block). It happens while x is pumped down to -0.28 V before the follower
 conducts, the same excursion that sets the wake's overshoot (note 30); in
 normal operation the lowest value is -0.19 to -0.24 V. A junction at -20 C
 conducts only near 0.7 V, so nothing is injected into the substrate at
@@ -587,3 +588,15 @@ the sampling term of x, about +1.1% on average, and the mismatch of the OTA
 and of the array spreads the samples by about 0.6%. The sampling term falls
 with a larger Cx (note 21), which the wake does not yet allow (note 30), so
 the row stays open on signoff/pending with these figures.
+
+33. Injection term over its line at fast_hot
+--------------------------------------------
+
+The switch deck of the model now holds the analog block, with the mirror's
+diode on d and its gates and Xc2 on vbp, where it held the core with a
+source on d and a capacitor for the gates. In the clean-clone CI run of
+commit e92af01, model_injection read +0.058% at fast_hot against its 0.05%
+line, where the CI run of commit b5f010a read +0.029%, and +0.044 and
++0.047% at typical and slow_cold. The row resolves only about 0.03% (note
+22), and no run separated the new netlist from the solver's spread. The row
+stays open on signoff/pending until a run at tighter tolerance settles it.

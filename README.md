@@ -8,56 +8,90 @@ the block can be duty-cycled between frames.
 
 The datasheet, doc/datasheet.rst, describes the design, its ports and operating conditions, and gives every
 figure at every corner with the run that made it: the electrical characteristics, power-down and wake, the test
-mode, the phase logic and its flow, the model with its error budget, the noise estimate and the layout of the core.
+mode, the phase logic and its flow, the model with its error budget, the noise estimate and the layout.
 
-## 1. Status
+## 1. Block diagram
 
-The clean-clone CI run of commit b5f010a (`.ci/run` with an empty HOME, 2026-12-25) exited 0 after 2,732 s on
-eight cores, which it shared with the two runs of `make sweep`. The datasheet's figures and plots come from it.
-`signoff run signoff/core.toml` ended SIGNOFF PASS. `signoff run signoff/pudscbias.toml` ended SIGNOFF OPEN with
-37 of its 38 spec items passed, the rebuilt check of the routed logic passed, and all five planted faults were
-caught:
+The figure shows the blocks and their main nets. Core, start-up and mirror are drawn as one block, analog,
+with the route of d and vbp between them shielded by vss. The cascoded diode lies in one array with the four
+source devices of the mirror, and the last filter capacitor sits at their gates.
+
+```
+ clk, pd ──► enable (always on) ──► sleep (header, clamps, power-on reset) ──► vdd_sw
+                  │ en, clk_g                                                  │
+ test_en, test_sel ─────────────► phases (ph1 ph1d ph2 ph2d, fast, sel1..4) ◄─┘
+                                        │ phases, fast                       │ sel1..4
+ ┌ analog ──────────────────────────────┼────────────────────────────────────┼──────────────┐
+ │ vref ─► core: switched C ─► x ─► OTA ─► gn ─► follower ─► d (Cd) ─► RC ─► RC ─► vbp      │
+ │                                        ▲                  │                    │        │
+ │         startup (pulls d, lifts gn) ───┘                  └──► mirror: diode and sources in one array,
+ │                                                                Xc2 on vbp ──► iout1..4, atest
+ └─────────────────────────────────────────────────────────────────────────────────────────┘
+```
+
+## 2. Results
+
+The clean-clone CI run of commit e92af01 (`.ci/run` with an empty HOME, 2026-12-25) exited 2 after about 2,790 s on
+eight cores. The configurations of the core, the mirror, the start-up and the analog block ended SIGNOFF PASS.
+`signoff run signoff/pudscbias.toml` ended SIGNOFF FAIL on one row, model_injection, which read +0.058% at fast_hot
+against 0.05% once its switch deck held the whole analog block. That row was then put on signoff/pending (below),
+and CI was not run again, so the next CI run is the first to judge it there. The table gives each
+row of the specification with its worst figure over the three corners. "Extracted" means the analog block (core,
+start-up, mirror and their route) as extracted from its layout, with the enable, sleep and phases blocks and the
+pad cell as schematics. The datasheet (doc/datasheet.rst) gives every row at every corner, the project's own rows
+and the model.
+
+| Row | Limit | Worst | Netlist |
+|---|---|---|---|
+| function_typical, each output | 0.97 to 1.03 uA | 1.01 uA, typical | extracted |
+| accuracy, each output against Vref·fck·C | 3% at most | 0.590%, slow_cold | extracted |
+| line, 1.14 to 1.26 V | 1% at most | 0.026%, slow_cold | extracted |
+| mismatch, branch sigma of 30 samples | 1.5% at most | 0.629%, typical, 30 samples | schematic mirror |
+| ripple, peak to peak | 2% at most | 0.847%, slow_cold | extracted |
+| wake, pd at its worst phase | 20 us at most | 18.0 us, slow_cold | extracted |
+| supply | 20 uA at most | 9.12 uA, typical | extracted |
+| powerdown | 10 nA at most | 4.34 nA, fast_hot | extracted |
+| stability, phase margin | 55 deg at least | 70.2 deg, fast_hot | extracted |
+| startup, from a supply ramp | 50 us at most | 19.0 us, slow_cold | extracted |
+| pad_match (stretch) | 1% at most | 0.265%, fast_hot vpad=0.3 | schematic mirror |
+| model, against the transistors at 1 MHz | 1% at most | 0.066%, slow_cold | model, extracted |
+
+Five rows stand open on signoff/pending, each with its figures and reason:
+- model_sampling: x at the opening of ph2 lies above its average, +0.923% at slow_cold against the
+  0.5% line of the error budget, because Cx is 14.7 pF; a larger Cx waits on the wake (doc/failures.rst, note 21).
+- accuracy_mismatch: with every sample now switched at both ends of the duty range, mean plus three sigma reads
+  3.47% against 3%. The earlier bench held x with a DC resistor and left the sampling term
+  out (note 32).
+- wake_margin: the wake at the worst phase of pd reads 18.0 us at slow_cold against the 17 us that
+  leave 3 us of margin (note 30).
+- model_injection: +0.058% at fast_hot against 0.05%, within the 0.03% that the row can resolve (notes 22 and 33).
+- bottom_plate_startup: the bottom plate reaches -0.329 V on the supply ramp against
+  -0.3 V (note 31).
+
+All five planted faults were caught:
 
 | Planted fault | Kind | Caught by |
 |---|---|---|
-| mirror_source_length, one source device of the mirror at L = 4 um | circuit | mirror_ratio, 23.8% at fast_hot |
-| second_stage_width, the OTA's second stage drawn at twice its mirror width | circuit, moves the model | model_ota, -0.30 to -0.63% |
-| ota_pair_width, one half of an OTA input device drawn narrower | layout, moves the model | model_ota, 0.91 to 0.99% |
-| tie_out_of_reach, the mirror row's substrate tie moved to its end | layout | latchup_rule, 4 |
-| fast_one_short, fast decoded one clock cycle short | logic | logic_bench, 30 misses |
+| mirror_source_length, one source device of the mirror at L = 4 um | circuit | mirror_ratio |
+| second_stage_width, the OTA's second stage drawn at twice its mirror width | circuit, moves the model | model_ota |
+| ota_pair_width, one half of an OTA input device drawn narrower | layout, moves the model | model_ota |
+| tie_out_of_reach, the OTA mirror row's substrate tie moved to its end | layout | latchup_rule |
+| fast_one_short, fast decoded one clock cycle short | logic | logic_bench |
 
-The open row holds the sampling term of the model to its line of the error budget, and it stands in
-signoff/pending with its figures. x at the opening of ph2 lies above its average, and the term reads 0.73, 0.92
-and 0.54% at typical, slow_cold and fast_hot against 0.5%, because Cx is 14.7 pF where the budget assumes 15 to
-20 pF. Three attempts with a larger Cx on the schematic core either missed the line or made the wake at slow_cold
-21 us against 20 (doc/failures.rst, note 21). The leakage term now meets its line, at -0.17% at fast_hot, since
-the filter resistors were cut from 306 to 214 kOhm, and the ripple rose from about 0.43 to 0.83% against 2%. Every
-row of the specification is met, the accuracy at 0.49, 0.68 and 0.18% against 3%. These figures, like the term
-figures above, come from the CI run of commit b5f010a with the core extracted from its layout.
-
-The project's CI failed on commit ffa1263, because the sign-off command built two layout faults at once and
-the kit's PCell loading of one deleted the temporary files of the other (doc/failures.rst, note 24). Each
-KLayout run now has a temporary folder of its own, and the clean-clone CI run of commit d3efdd6, which made
-that change alone, exited 0 after 1,956 s with a values table the same, row for row, as that of commit 4e61ecd.
-
-At slow_cold the operating points of the output, line, wake, startup, loop and phases benches converge only
-through ngspice's transient operating point, after gmin and source stepping fail (doc/failures.rst, note 18). The
-wake at slow_cold takes 19 us against 20 us, one clock cycle of margin.
-
-## 2. Use
+## 3. Use
 
 Two commands do everything on a fresh machine, from the root of a clone:
 
 | Command | What it does |
 |---|---|
-| `make run` | draws the core and simulates the whole circuit at typical with a 50% clock and the extracted core, and prints the four output currents (iout_ua), with the elapsed time every 30 s; the same transient took 647 s in the CI run of commit bb14e80 |
-| `make test` | installs the Python packages, builds the gm/ID and delay tables, runs the unit tests and the sizing checks, draws the core, routes the phase logic through the stock flow, runs `signoff run` on signoff/core.toml and on signoff/pudscbias.toml, and prints signoff/pending; .ci/run calls it |
+| `make run` | draws the analog blocks and simulates the whole circuit at typical with a 50% clock and the extracted analog block, and prints the four output currents (iout_ua), with the elapsed time every 30 s; the same transient took 358 to 513 s in the CI run of commit e92af01 |
+| `make test` | installs the Python packages, builds the gm/ID and delay tables, runs the unit tests and the sizing checks, draws the core, routes the phase logic through the stock flow, runs `signoff run` on the configurations of the core, the mirror, the start-up and the analog block and on signoff/pudscbias.toml, and prints signoff/pending; .ci/run calls it |
 
 Further targets, none of them part of CI:
 
 | Target | What it does |
 |---|---|
-| `make layout`, `make picture` | draws the core alone, redraws doc/core_layout.png |
+| `make layout`, `make picture` | draws the core, the mirror, the start-up and the analog block, redraws their pictures in doc/ |
 | `make flow` | routes rtl/phases.sv through the stock OpenROAD flow into build/flow |
 | `make sweep` | runs the model bench at typical at 0.5, 1 and 2 MHz and at duty 0.45 and 0.55, and writes doc/sweep.csv |
 | `make plots PLOT_RUN=... PLOT_LABEL=...` | draws the datasheet's plots from a sign-off run's folder and doc/sweep.csv |
@@ -70,53 +104,57 @@ under PDK_ROOT, KLayout, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with Ope
 FLOW_HOME, and python3 with NumPy, pytest, gdstk, matplotlib and the klayout package are also needed; `make test`
 installs the Python packages.
 
-## 3. Run budget
+## 4. Run budget
 
 Every transient bench runs under second-order gear with trtol=1 and a 5 ns step limit (the reasons are in
-doc/failures.rst, note 10). The table lists each bench of the sign-off run, its record and its runs, with the time
-of each run in the clean-clone CI run of commit bb14e80, where eight runs shared eight cores. A run's time is read
-from the files of its run folder, from the first written to the last.
+doc/failures.rst, note 10). The output, line and model records start from the balanced loop: a bench source draws
+the switched capacitor's mean current from x for the operating point and lets go at t = 0, and an .ic presets the
+settle counter, so fast holds only for the first six cycles (benches/settled.inc). The table lists each bench of
+the sign-off run of signoff/pudscbias.toml with its runs, from the clean-clone CI run of commit e92af01, where up
+to eight runs shared eight cores. A run's time is read from the files of its run folder, from the first written to
+the last, and the sum of those times stands for the CPU time.
 
 | Bench | Record | Runs | Time of one run | CPU time |
 |---|---|---|---|---|
-| output | 0.5 us power-down, 30 us after release, last 5 cycles averaged | 3 corners, 3 clock duties | 600 to 678 s | 5,724 s |
-| line | 0.5 us power-down, 1.14 V to 28 us, 1.26 V from 29 us, 48 us | 3 | 947 to 1,052 s | 2,998 s |
-| startup | 20 us supply ramp, 28 us after it | 3 | 759 to 790 s | 2,324 s |
-| model | block runs, noise, whole circuit as the output bench | 3 | 663 to 737 s | 2,134 s |
-| phases | 1.8 us at 10 MHz, two wakes, 39.2 us of logic alone | 3 | 625 to 691 s | 1,999 s |
-| wake | 5 us power-down, 28 us after release | 3 | 551 to 654 s | 1,823 s |
-| powerdown | 5 us running, 25 us in power-down | 1 | 205 s | 205 s |
-| model_terms | block runs of the model | 3 | 34 to 43 s | 115 s |
-| offset, mismatch | operating points under mismatch | 60 | 1 to 2 s | 69 s |
-| release, ratio, loop, testpad | operating points and AC | 18 | 0.4 to 9 s | 62 s |
-| flow, logic, rules | stock flow, Icarus testbenches, the core's GDS | 3 | 61 s, under 1 s, under 1 s | 61 s |
-| five planted faults | their rows, GDS rebuilt where the layout moves | | | 147 s of wall time |
-| sum | | | | about 17,660 s |
+| output | balanced start, 20 periods, last 5 averaged | 3 corners at duty 0.5, 6 at the duty ends, 1 coupled | 358 to 513 s | 4,385 s |
+| line | balanced start at 1.14 V, step at 21 us, 46 us | 3 | 982 to 1138 s | 3,179 s |
+| startup | 20 us supply ramp, 28 us after it | 3 | 855 to 886 s | 2,617 s |
+| wake | reset delay run, 5 to 6 us power-down, 28 us after release | 3 | 697 to 842 s | 2,278 s |
+| model | block runs, whole circuit as the output bench | 3 | 571 to 650 s | 1,855 s |
+| phases | 1.8 us at 10 MHz, two wakes, 39.2 us of logic alone | 3 | 538 to 619 s | 1,718 s |
+| offset | operating point and two switched records of 12 periods per sample | 30 samples | 30 to 45 s | 1,026 s |
+| model_terms | block runs of the model | 3 | 101 to 107 s | 310 s |
+| powerdown | 5 us running, 25 us in power-down | 1 | 218 s | 218 s |
+| flow | stock flow of the phase logic | 1 | 53 s | 53 s |
+| release | operating points | 6 | 6 to 8 s | 39 s |
+| mismatch | operating points | 30 samples | 0 to 1 s | 18 s |
+| loop | operating points and AC | 3 | 2 to 12 s | 17 s |
+| testpad | operating points | 6 | 1 to 2 s | 9 s |
+| ratio | operating point | 3 | under 1 s | 1 s |
+| rules | own layout rules on the analog GDS | 1 | under 1 s | 0 s |
+| logic | Icarus testbenches | 1 | under 1 s | 0 s |
+| five planted faults | their rows, GDS rebuilt where the layout moves | 5 | | 339 s of wall time |
+| sum | | | | about 17,723 s |
 
-The table was not remade from the clean-clone CI run of commit b5f010a: its runs shared the cores with
-`make sweep`, and its only change to the circuit, the length of the filter resistors, leaves every bench's record
-as it was. That run took 2,732 s, under an hour but above the 30 minutes aimed at. The clean-clone CI run of commit
-d3efdd6, alone on the machine with the 306 kOhm resistors, took 1,956 s.
-The model bench and the routed phase logic add about 4,000 CPU seconds to the 13,560 of the CI run of commit
-10fba65, so the CI run took 2,623 s against 1,923 s there, above the 30 minutes aimed at. The CI run of commit
-4e61ecd ran the same benches in 2,235 s and about 15,050 CPU seconds, so the times vary by some 15% from run to
-run. The phases bench grew from
-1,236 to 1,999 CPU seconds with the routed netlist and its 10 MHz start, which no run separated. The output bench's run at typical took
-647 s, 21 s per simulated microsecond. The check of the drawn core (`signoff run signoff/core.toml`: DRC, LVS,
-extraction and the balance bench) takes seconds, and `make layout` and `make flow` take a few seconds and about a
-minute.
+That run of signoff/pudscbias.toml took 2,606 s of wall time, and the whole of `.ci/run` 2,790 s. The sum of
+17,723 CPU seconds is above the 12,000 s aimed at: on a machine of two cores the sign-off run alone would need
+about 148 minutes, which leaves no room within CI's 120 minutes. The steady-state records cannot be cut much
+further, because the loop settles with a time constant near 3 us, the line step moves the outputs by about 5% and
+takes some 24 cycles to settle, and each drift row needs two windows of five cycles. The next cuts are the
+start-up, phases and wake records, which now take most of the run. The configurations of the four drawn blocks
+take seconds each, and `make layout` and `make flow` take a few seconds and about a minute.
 
-## 4. Layout of the repository
+## 5. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per block, hand-written but for phases_logic.spice, which the flow writes, and the top level |
-| layout/ | placement and wiring of the core, its PCell list, its picture and the own layout rules |
+| layout/ | one placement and wiring script per drawn block, their shared layers and via stacks, the PCell writer, the picture script and the own layout rules |
 | rtl/ | the phase logic's counter and decode in SystemVerilog |
 | flow/ | the stock OpenROAD flow of the phase logic, its constraints and the netlist converter |
 | model/ | the Python model of the output current and its noise estimate |
 | benches/ | ngspice benches, the model and logic benches, their post-processing, the shared bench list and the crossing corners |
 | sizing/ | gm/ID and delay tables built with ngspice, block sizing and the review checks |
-| signoff/ | sign-off configurations of the whole circuit and of the drawn core, the copied limits and the pending list |
+| signoff/ | sign-off configurations of the whole circuit and of each drawn block, the copied limits and the pending list |
 | tests/ | unit tests, test cases and planted faults |
 | doc/ | datasheet and its plot script, design review table, design failures, crossing runs and the sweep table |
