@@ -530,7 +530,7 @@ decode is listed below.
 
 The testpad bench holds the pad current to its internal branch with the pad
 held at 0.3 and 0.9 V by the tester through 1 kOhm (stretch row pad_match,
-section 4). The worst match in the CI run of commit b5f010a is 0.265% at
+section 4). The worst match in the CI run of commit e92af01 is 0.265% at
 fast_hot with the pad at 0.3 V. The whole-circuit benches run with the test
 mode off and the pad cell attached.
 
