@@ -294,15 +294,36 @@ def leakage_run(context, d_v, gn_v):
                         ["leak_x_a", "leak_d_a", "leak_vbp_a", "core_d_a", "core_f1_a", "core_vbp_a"])
 
 
-def switch_run(context):
+def switch_run(context, d_v):
     period = 1.0 / REFERENCE_CLOCK
-    # The window runs from ph1 to ph1, so every ph2 in it is whole.
+    start = (SWITCH_PERIODS - 1.75) * period
+    stop = (SWITCH_PERIODS + 0.25) * period
+
+    # The window runs from ph1 to ph1, so every ph2 in it is whole. The idle
+    # current is read in the first ph1, before any phase has moved. Once the
+    # switches run, x takes 46 pA more during ph1 at slow_cold, a current of
+    # the switching itself, so a later ph1 is no measure of the leakage.
     values = dict(context["files"], phases=phase_sources(context["vdd"], REFERENCE_CLOCK, 0.5),
-                  tstart=f"{(SWITCH_PERIODS - 1.75) * period:.6g}", tstop=f"{(SWITCH_PERIODS + 0.25) * period:.6g}")
+                  d_v=f"{d_v:.6g}", tstart=f"{start:.6g}", tstop=f"{stop:.6g}",
+                  tidle_start=f"{0.05 * period:.6g}", tidle_stop=f"{0.45 * period:.6g}")
     deck = write_deck(context["dir"], "switch.sp", "switch.sp", values)
-    figures = read_figures(run_deck(context["dir"], deck, context["timings"]), ["switch_charge_c"])
-    # the x source delivers the charge, so its current is negative
-    return -figures["switch_charge_c"] / 2
+    figures = read_figures(run_deck(context["dir"], deck, context["timings"]),
+                           ["switch_charge_c", "switch_idle_a"])
+    return switch_charge(figures["switch_charge_c"], figures["switch_idle_a"], stop - start, period)
+
+
+def switch_charge(integral_c, idle_a, window_s, period):
+    """Charge per cycle that the switches take from x, from the integral of
+    the x source's current over whole cycles.
+
+    The idle current is the OTA's input current and the off follower, which
+    the leakage term already holds, so it is taken off here. The x source
+    delivers the charge, so its current is negative.
+    """
+    cycles = window_s / period
+    if abs(cycles - round(cycles)) > 1e-6 or round(cycles) < 1:
+        raise BenchError(f"switch window of {cycles:g} periods is not whole")
+    return -(integral_c - idle_a * window_s) / round(cycles)
 
 
 def circuit_run(context, duty):
@@ -342,7 +363,7 @@ def block_parameters(context):
     centre = loops[1]
     ota = ota_run(context, centre["d_v"], centre["gn_v"])
     leakage = leakage_run(context, centre["d_v"], centre["gn_v"])
-    charge = switch_run(context)
+    charge = switch_run(context, centre["d_v"])
 
     core_leakage = leakage["core_d_a"] + leakage["core_f1_a"] + leakage["core_vbp_a"]
     diode, law, ratios = mirror_ratios(mirror, core_leakage)

@@ -11,31 +11,49 @@ phases: non-overlap, closing order, settle count and power-down of the phase log
 * ------------------------------------------------------------------------------
 * Stimulus
 * ------------------------------------------------------------------------------
-* The deck starts awake. Its first 1.8 us run the clock at 10 MHz, so the
-* counter reaches its end count by counting. An .ic on the flip-flops served
-* before, but the transient operating point that slow_cold needs drops it.
-* The first power-down lasts 100 ns, too short for the rail to fall far, so
-* the flip-flops hold that count until en resets them and only that reset
-* can bring fast back. The second lets the rail collapse, so the flip-flops
-* lose their state and come up under the power-on reset, which releases that
-* wake. From 2 us the clock runs at 1 MHz, and every en edge falls in a low
+* The deck starts awake and goes straight into the long power-down, which
+* lets the rail collapse, so the flip-flops come up under the power-on reset.
+* That wake counts up to the end count. The short power-down follows with
+* the rail still up, so the flip-flops hold that count until en resets them
+* and only that reset can bring fast back. Every en edge falls in a low
 * clock phase, where the gated clock of the top level keeps it.
+*
+* The clock is held low until 0.95 us after the long power-down. The power-on
+* reset must let go before the first falling edge at 2.5 us, or the count
+* ends too late for the check ahead of the short power-down. At slow_cold it
+* lets go 0.72 us after en.
+*
+* After each release the clock runs four periods at 1 MHz, which hold the
+* measured edges, and then counts at 10 MHz, because each clock period costs
+* about 9 s of CPU at slow_cold. At 10 MHz the gaps read 12 to 14 ps wider
+* there, so they are not measured at that rate.
+*
+* The long power-down lasts 1 us, set by the discharge of vdd_sw at
+* slow_cold, the slowest corner for it, where the rail stays below 55 mV over
+* the last 100 ns. The power-on reset is armed again about 0.3 us in. A
+* shorter power-down would save little CPU, because no clock edge falls in it.
 
 Vdd     vdd    0      {vdd}
 
 * clock and power-down through the enable block of the top level
 Vclk    clk_s  0      PWL(
-+       0n 0 1n {vdd} 50n {vdd} 51n 0  100n 0 101n {vdd} 150n {vdd} 151n 0  200n 0 201n {vdd} 250n {vdd} 251n 0
-+       300n 0 301n {vdd} 350n {vdd} 351n 0  400n 0 401n {vdd} 450n {vdd} 451n 0  500n 0 501n {vdd} 550n {vdd} 551n 0
-+       600n 0 601n {vdd} 650n {vdd} 651n 0  700n 0 701n {vdd} 750n {vdd} 751n 0  800n 0 801n {vdd} 850n {vdd} 851n 0
-+       900n 0 901n {vdd} 950n {vdd} 951n 0  1000n 0 1001n {vdd} 1050n {vdd} 1051n 0  1100n 0 1101n {vdd} 1150n {vdd} 1151n 0
-+       1200n 0 1201n {vdd} 1250n {vdd} 1251n 0  1300n 0 1301n {vdd} 1350n {vdd} 1351n 0  1400n 0 1401n {vdd} 1450n {vdd} 1451n 0
-+       1500n 0 1501n {vdd} 1550n {vdd} 1551n 0  1600n 0 1601n {vdd} 1650n {vdd} 1651n 0  1700n 0 1701n {vdd} 1750n {vdd} 1751n 0
-+       2u 0  2.001u {vdd}  2.5u {vdd}  2.501u 0  3u 0) r=2u
++       0n 0
++       2000n 0 2001n {vdd} 2500n {vdd} 2501n 0  3000n 0 3001n {vdd} 3500n {vdd} 3501n 0
++       4000n 0 4001n {vdd} 4500n {vdd} 4501n 0  5000n 0 5001n {vdd} 5500n {vdd} 5501n 0
++       6000n 0 6001n {vdd} 6050n {vdd} 6051n 0  6100n 0 6101n {vdd} 6150n {vdd} 6151n 0  6200n 0 6201n {vdd} 6250n {vdd} 6251n 0  6300n 0 6301n {vdd} 6350n {vdd} 6351n 0
++       6400n 0 6401n {vdd} 6450n {vdd} 6451n 0  6500n 0 6501n {vdd} 6550n {vdd} 6551n 0  6600n 0 6601n {vdd} 6650n {vdd} 6651n 0  6700n 0 6701n {vdd} 6750n {vdd} 6751n 0
++       6800n 0 6801n {vdd} 6850n {vdd} 6851n 0  6900n 0 6901n {vdd} 6950n {vdd} 6951n 0  7000n 0 7001n {vdd} 7050n {vdd} 7051n 0  7100n 0 7101n {vdd} 7150n {vdd} 7151n 0
++       7200n 0 7201n {vdd} 7250n {vdd} 7251n 0  7300n 0 7301n {vdd} 7350n {vdd} 7351n 0
++       7400n 0 7401n {vdd} 7900n {vdd} 7901n 0  8400n 0 8401n {vdd} 8900n {vdd} 8901n 0
++       9400n 0 9401n {vdd} 9900n {vdd} 9901n 0  10400n 0 10401n {vdd} 10900n {vdd} 10901n 0
++       11400n 0 11401n {vdd} 11450n {vdd} 11451n 0  11500n 0 11501n {vdd} 11550n {vdd} 11551n 0  11600n 0 11601n {vdd} 11650n {vdd} 11651n 0  11700n 0 11701n {vdd} 11750n {vdd} 11751n 0
++       11800n 0 11801n {vdd} 11850n {vdd} 11851n 0  11900n 0 11901n {vdd} 11950n {vdd} 11951n 0  12000n 0 12001n {vdd} 12050n {vdd} 12051n 0  12100n 0 12101n {vdd} 12150n {vdd} 12151n 0
++       12200n 0 12201n {vdd} 12250n {vdd} 12251n 0  12300n 0 12301n {vdd} 12350n {vdd} 12351n 0  12400n 0 12401n {vdd} 12450n {vdd} 12451n 0  12500n 0 12501n {vdd} 12550n {vdd} 12551n 0
++       12600n 0 12601n {vdd} 12650n {vdd} 12651n 0)
 Rclk    clk_s  clk    1k
 Cclk    clk    0      200f
-Vpd     pd_s   0      PWL(0 0  2.55u 0  2.551u {vdd}  2.65u {vdd}  2.651u 0
-+                         20.6u 0  20.601u {vdd}  21.6u {vdd}  21.601u 0)
+Vpd     pd_s   0      PWL(0 0  0.05u 0  0.051u {vdd}  1.05u {vdd}  1.051u 0
++                         7.275u 0  7.276u {vdd}  7.375u {vdd}  7.376u 0)
 Rpd     pd_s   pd     1k
 Cpd     pd     0      200f
 Xenable vdd    0      clk    pd     en     en_b   clk_g  enable
@@ -43,9 +61,9 @@ Xenable vdd    0      clk    pd     en     en_b   clk_g  enable
 * test select stepped through every code in the short power-down
 Vtest   test_s 0      {vdd}
 Rtest   test_s test_en 1k
-Vsel0   sel0_s 0      PWL(0 0  2.61u 0  2.611u {vdd}  2.62u {vdd}  2.621u 0  2.63u 0  2.631u {vdd})
+Vsel0   sel0_s 0      PWL(0 0  7.335u 0  7.336u {vdd}  7.345u {vdd}  7.346u 0  7.355u 0  7.356u {vdd})
 Rsel0   sel0_s test_sel0 1k
-Vsel1   sel1_s 0      PWL(0 0  2.62u 0  2.621u {vdd})
+Vsel1   sel1_s 0      PWL(0 0  7.345u 0  7.346u {vdd})
 Rsel1   sel1_s test_sel1 1k
 
 * ------------------------------------------------------------------------------
@@ -98,21 +116,21 @@ save v(vdd_sw) v(en) v(clk_g) v(xdut.xlogic.reset_b) v(ph1_l) v(ph1d_l) v(ph2_l)
 * breakpoint short. With 0.1 ns, ngspice stopped at some clock edges with
 * 'timestep too small' at the 1 kOhm clock node, and with a 10 ns step
 * limit it stopped at the release of the power-on reset.
-tran 0.02n 39.2u 0 5n
+tran 0.02n 12.65u 0 5n
 
 * thresholds, wake times and rail levels
 let half = 0.5 * v(vdd_sw)[0]
 let tenth = 0.1 * v(vdd_sw)[0]
-meas tran off1 when v(en)=$&half fall=1
-meas tran on1 when v(en)=$&half rise=1
-meas tran off2 when v(en)=$&half fall=2
-meas tran on2 when v(en)=$&half rise=2
-meas tran wake1 when v(xdut.xlogic.reset_b)=$&half rise=1
-meas tran wake2 when v(xdut.xlogic.reset_b)=$&half rise=2
-meas tran rail_short min v(vdd_sw) from=$&off1 to=$&on1
-let sleep_end = on2 - 0.1u
-meas tran rail_sleep max v(vdd_sw) from=$&sleep_end to=$&on2
-meas tran rail_release find v(vdd_sw) at=$&wake2
+meas tran off_long when v(en)=$&half fall=1
+meas tran on_long when v(en)=$&half rise=1
+meas tran off_short when v(en)=$&half fall=2
+meas tran on_short when v(en)=$&half rise=2
+meas tran wake_long when v(xdut.xlogic.reset_b)=$&half rise=1
+meas tran wake_short when v(xdut.xlogic.reset_b)=$&half rise=2
+meas tran rail_short min v(vdd_sw) from=$&off_short to=$&on_short
+let sleep_end = on_long - 0.1u
+meas tran rail_sleep max v(vdd_sw) from=$&sleep_end to=$&on_long
+meas tran rail_release find v(vdd_sw) at=$&wake_long
 
 * Non-overlap runs from the last phase of one group below 10% of vdd to the
 * first of the other above it, so no switch of either group conducts. The
@@ -122,9 +140,9 @@ let early_late = 1
 let close_order = 1
 foreach wake 1 2
   if $wake = 1
-    let start = wake1
+    let start = wake_long
   else
-    let start = wake2
+    let start = wake_short
   end
   meas tran edge when v(clk_g)=$&half rise=4 td=$&start
   meas tran fall1 when v(ph1_l)=$&tenth fall=1 td=$&edge
@@ -148,6 +166,18 @@ foreach wake 1 2
   let nonoverlap = min(nonoverlap, min(gap_high, gap_low))
   let early_late = min(early_late, min(half1d - half1, half2d - half2))
   let close_order = min(close_order, min(close1d - close1, close2d - close2))
+
+  * A failed meas keeps its value from the first wake, so every edge of
+  * this wake must lie after its start.
+  let stale = (edge lt start) + (fall1 lt edge) + (fall1d lt edge) + (fall2 lt edge) + (fall2d lt edge)
+  let stale = stale + (rise1 lt edge) + (rise1d lt edge) + (rise2 lt edge) + (rise2d lt edge)
+  let stale = stale + (half1 lt edge) + (half1d lt edge) + (half2 lt edge) + (half2d lt edge)
+  let stale = stale + (close1 lt edge) + (close1d lt edge) + (close2 lt edge) + (close2d lt edge)
+  if stale gt 0
+    let nonoverlap = -1
+    let early_late = -1
+    let close_order = -1
+  end
 end
 
 * fast sampled just before each rising clk_g crossing
@@ -157,22 +187,21 @@ let fast_high = v(fast_l) gt half
 let rising = clock_high[1, count] * (1 - clock_high[0, count - 1])
 let counted = rising * fast_high[0, count - 1]
 let moment = time[1, count]
-let in_wake1 = (moment gt wake1) * (moment lt off2)
-let in_wake2 = moment gt wake2
-let fast_cycles1 = mean(counted * in_wake1) * count
+let in_long = (moment gt wake_long) * (moment lt off_short)
+let in_short = moment gt wake_short
+let fast_long = mean(counted * in_long) * count
 
-* The first wake counts only if the burst left every flip-flop of the
-* counter set before the first power-down.
+* The short wake counts only if the long one left every flip-flop of the
+* counter set before the short power-down.
 let held = 1
 foreach node run count_0_ count_1_ count_2_ count_3_
-  meas tran lowest min v(xdut.xlogic.$node) from=2.0u to=2.5u
+  meas tran lowest min v(xdut.xlogic.$node) from=7.15u to=7.25u
   let held = held * (lowest gt half)
 end
-let fast_cycles1 = fast_cycles1 * held
-let fast_cycles2 = mean(counted * in_wake2) * count
+let fast_short = mean(counted * in_short) * count * held
 
 * every output while en is low, after 50 ns for the late phases to fall
-let asleep = (time gt off1 + 50n) * (time lt on1) + (time gt off2 + 50n) * (time lt on2)
+let asleep = (time gt off_long + 50n) * (time lt on_long) + (time gt off_short + 50n) * (time lt on_short)
 let peak = 0
 foreach node ph1_l ph1d_l ph2_l ph2d_l fast_l sel1 sel2 sel3 sel4
   let peak = max(peak, vecmax(v($node) * asleep))
@@ -186,8 +215,8 @@ let peak_mv = peak * 1e3
 echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "early_late_ns = $&early_late_ns"
 echo "close_order_ns = $&close_order_ns"
-echo "fast_cycles = $&fast_cycles1"
-echo "fast_cycles = $&fast_cycles2"
+echo "fast_cycles = $&fast_short"
+echo "fast_cycles = $&fast_long"
 echo "pd_ok = $&pd_ok"
 echo "pd_peak_mv = $&peak_mv"
 echo "rail_short_v = $&rail_short"

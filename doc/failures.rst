@@ -345,9 +345,9 @@ operating point, which drops the .ic, and an operating point of the
 hand-written counter there ended with run and the lowest bit at 0 V. The
 first wake at slow_cold therefore started from a count of 0, and its
 fast_count of 15 did not test the reset from the end count. The deck now
-runs the clock at 10 MHz for its first 1.8 us, so the counter reaches the
-end count by counting, and the first wake counts only if every flip-flop of
-the counter is set just before the first power-down.
+wakes first from a collapsed rail and counts to the end count, and the wake
+after the short power-down counts only if every flip-flop of the counter is
+still set just before that power-down.
 
 21. Error terms above their budget lines
 ----------------------------------------
@@ -568,12 +568,41 @@ sampling term needs (note 21) waits for it.
 Judged over the whole start-up record, the bottom plate of the switched
 capacitor fell to -0.329 V at typical and at slow_cold against the -0.3 V of
 the bottom_plate rows, and to -0.286 V at fast_hot (startup bench on the
-extracted analog block). It happens while x is pumped down to -0.28 V before the follower
-conducts, the same excursion that sets the wake's overshoot (note 30); in
-normal operation the lowest value is -0.19 to -0.24 V. A junction at -20 C
-conducts only near 0.7 V, so nothing is injected into the substrate at
--0.33 V, but the row keeps its margin and stays open on signoff/pending until
-the start-up holds x near 0 V while the follower is off.
+extracted analog block). The lowest point comes 0.5 us after the supply ramp
+ends. The phase logic starts on its switched rail about 15 us into the ramp,
+while the start-up has not yet engaged, so the switched capacitor pumps x down
+to -0.22 V before the follower conducts, and each ph2d edge takes the plate
+a further 60 mV below x. In normal operation the lowest value is -0.19 to
+-0.24 V. A junction at -20 C conducts only near 0.7 V, so nothing is injected
+into the substrate at -0.33 V.
+
+Three changes were run at slow_cold on schematic copies of the blocks, where
+the unchanged circuit read -0.317 V on the start-up and 19.0 us on the wake.
+Each added a clamp from x to vss, gated by the inverse of inj_b, so that x
+stays near 0 V while the start-up waits for the follower.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Lowest plate, start-up
+     - Outputs at the end of the wake record
+   * - clamp of 2/0.5 um
+     - not read, x fell to -0.25 V
+     - 70% low, the follower never conducted
+   * - clamp of 0.3/5 um
+     - -0.305 V
+     - 80% low
+   * - clamp of 0.3/5 um, injector 0.3/2 um
+     - -0.304 V
+     - 80% low
+
+With x held within 40 mV of vss, the OTA sees almost no error. gn then rose
+at about 25 mV/us and stalled near 0.6 V, where the follower's replica still
+carries less than its reference, so the start-up never let go. On the ramp
+the clamp also comes too late, because x is pumped before the start-up
+engages. The pump down of x is what turns the follower on at slow_cold, and
+the row stays open on signoff/pending with these figures.
 
 32. Accuracy under mismatch with the switched terms
 ---------------------------------------------------
@@ -586,17 +615,89 @@ block, the worst output of each sample averaged 1.74% with a sigma of
 0.57%, so mean plus three sigma reads 3.47%. The records at duty 0.45 carry
 the sampling term of x, about +1.1% on average, and the mismatch of the OTA
 and of the array spreads the samples by about 0.6%. The sampling term falls
-with a larger Cx (note 21), which the wake does not yet allow (note 30), so
-the row stays open on signoff/pending with these figures.
+with a larger Cx (note 21). Three attempts added a third plate to Cx: in a
+copy of the offset deck on the extracted block for the accuracy, with the
+same plate in copies of the wake deck at slow_cold and of the loop deck at
+fast_hot, and for the stronger pull on schematic copies of the blocks.
 
-33. Injection term over its line at fast_hot
---------------------------------------------
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - accuracy_mismatch
+     - wake at slow_cold
+     - phase margin at fast_hot
+   * - none
+     - 3.47%
+     - 18 us
+     - 70.2 deg
+   * - Cx 18.4 pF
+     - 2.98%
+     - 19 us
+     - 64.2 deg
+   * - Cx 22.1 pF
+     - 2.73%
+     - 20 us, peak ratio 1.45
+     - 57.1 deg
+   * - Cx 18.4 pF, pull on d 1/1 um
+     - not run
+     - 19 us on the schematic, against 20 us with Cx alone and 19 us unchanged
+     - not run
+
+Each plate that meets the row costs the wake one to two microseconds at
+slow_cold, where the aim of 3 us of margin is already missed (note 30), and
+18.4 pF meets it with 0.02% to spare. The stronger pull gives that
+microsecond back, but it raised the overshoot at fast_hot to a peak ratio of
+1.53 (note 30). None of the three was taken into the netlist, and the row
+stays open on signoff/pending with these figures.
+
+33. Injection term over its line
+--------------------------------
 
 The switch deck of the model now holds the analog block, with the mirror's
 diode on d and its gates and Xc2 on vbp, where it held the core with a
 source on d and a capacitor for the gates. In the clean-clone CI run of
 commit e92af01, model_injection read +0.058% at fast_hot against its 0.05%
-line, where the CI run of commit b5f010a read +0.029%, and +0.044 and
-+0.047% at typical and slow_cold. The row resolves only about 0.03% (note
-22), and no run separated the new netlist from the solver's spread. The row
-stays open on signoff/pending until a run at tighter tolerance settles it.
+line, and +0.044 and +0.047% at typical and slow_cold. Three changes of the
+switch deck were run on the extracted block (model_terms bench, single runs).
+
+1. Tighter tolerances on the unchanged deck (reltol 1e-7, a 1 ns step limit,
+   eight cycles) did not converge. With the follower held off, the start-up
+   never lets go, and from about 3 us it pulls d by about 40 mV every second
+   cycle. The charge of a cycle then swings between 0.889 and 0.918 pC
+   against 0.903 pC at fast_hot, and the two-cycle window of the deck had
+   taken one quiet cycle and the first disturbed one.
+2. d is now held at its closed-loop average through 1 kOhm. The charge of
+   successive cycles then agreed to six digits, and the term converged:
+   +0.010% at reltol 1e-6 and +0.018% at 1e-7 and 1e-8 at fast_hot.
+3. The deck also counted the current that x takes with the switches idle
+   (212 pA at fast_hot, the OTA's input current), which the leakage term
+   already holds. It is now read in the first ph1 and taken off, and the
+   deck runs at reltol 1e-7. The select lines reach their source through
+   1 kOhm, because an ideal source stopped the transient at fast_hot.
+
+The term now reads +0.0545, +0.0519 and +0.0412% at typical, slow_cold and
+fast_hot. The rest is real. Magic puts 3.78 fF of wiring capacitance between
+the top and bottom plates of the switched capacitor, and removing that one
+element moved the charge by exactly 3.78 fF times Vref (+0.19% at typical).
+The switches' own charge takes back -0.13%. The kit's model of cap_cmim
+already holds a perimeter term of 0.04 fF/um, 5.8 fF for this plate, so the
+extracted element may count the same fringe twice. That was not settled,
+and the row stays open on signoff/pending with these figures.
+
+34. Solver settings tried for a shorter run
+-------------------------------------------
+
+Most of a whole-circuit transient goes into the few nanoseconds after each
+clock edge, where the phase logic and the switches take steps of about 10 ps
+(about 1,000 time points a clock period at trtol=1). Copies of the wake and
+start-up decks at slow_cold with trtol=4 stopped with "timestep too small",
+the wake at 5.67 us on the supply node as the power-on reset let go, and the
+start-up at 18.6 us in a diode of the pad cell. A copy of the phases deck
+with the default trtol stopped at the same reset. With trtol=2 both ran
+through with the figures of trtol=1 (wake 18 us, start-up 19 us, bottom plate
+-0.329 V) and 18% fewer time points, but took as long. trtol stays at 1.
+The KLU solver ran a 6 us copy of the output deck at typical in 90 s against
+111 s with ngspice's default solver, with the same currents to six digits,
+so every deck now selects it, but for the noise decks of the model, which
+select the default solver again because .noise is wrong under KLU.

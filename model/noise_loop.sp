@@ -6,6 +6,9 @@ noise_loop: closed reference loop, transfers and noise to one output
 * The startup and mirror come from spice/ unless the netlist holds them.
 
 .include @HEADER@
+
+* .noise is wrong under KLU, which the header may select
+.option sparse
 .include @NETLIST@
 @BLOCKS@
 

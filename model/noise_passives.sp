@@ -6,6 +6,9 @@ noise_passives: filter resistor against 4kTR, drawn capacitor
 
 .include @HEADER@
 
+* .noise is wrong under KLU, which the header may select
+.option sparse
+
 * one section of the RC filter, driven by a test current
 Itest   0      a      DC 0 AC 1
 Xr      a      0      0      rppd w=0.5u l=420u b=0     ; as Xr1 of the core, 214 kOhm

@@ -180,6 +180,18 @@ def test_loop_figures_of_a_known_waveform():
     assert np.mean(figures["gate_samples_v"]) == pytest.approx(0.45)
 
 
+def test_switch_charge_takes_off_the_idle_current():
+    # 2 pC delivered over two cycles, with 200 pA flowing into x all along
+    integral = -2e-12 + 200e-12 * 2e-6
+    assert bench.switch_charge(integral, 200e-12, 2e-6, 1e-6) == pytest.approx(1e-12)
+    assert bench.switch_charge(-2e-12, 0.0, 2e-6, 1e-6) == pytest.approx(1e-12)
+
+
+def test_switch_window_of_part_of_a_cycle_fails():
+    with pytest.raises(bench.BenchError):
+        bench.switch_charge(-2e-12, 0.0, 1.5e-6, 1e-6)
+
+
 def test_ota_figures_of_a_linear_transfer():
     inputs = np.linspace(-5e-3, 5e-3, 1001)
     outputs = np.clip(0.6 - 1000 * (inputs - 1e-3), 0, 1.2)
