@@ -1,6 +1,6 @@
-line: output change with the supply stepped from 1.14 V to 1.26 V
+line: output change between balanced records at 1.14 V and 1.26 V
 * ------------------------------------------------------------------------------
-* line.sp   balanced start at 1.14 V, supply stepped after two windows
+* line.sp   balanced records at 1.14 V and 1.26 V
 * ------------------------------------------------------------------------------
 
 .include ../spice/pudscbias.spice
@@ -8,35 +8,29 @@ line: output change with the supply stepped from 1.14 V to 1.26 V
 .param duty = 0.5
 
 * record in clock periods
-* The settle counter starts at 8, so fast holds for the first six cycles. Two
-* windows of 5 periods at 1.14 V end at the step, which takes 1 us, and two
-* more end the record at 1.26 V. The step moves the outputs by about 5%, which
-* decays with the loop's slowest time constant, near 3 us, so the record runs
-* 24 periods past it. The line figure compares the last window of each supply,
-* and the window before each gives its drift.
+* Each supply gets a record of 21 periods from its own balanced loop. A step
+* from 1.14 V moved the outputs by about 5% and needed 24 more periods to
+* settle. The settle counter starts at 8, so fast holds for the first six
+* cycles. The line figure compares the last windows of 5 periods of the two
+* records, and the window before each gives its drift.
 .param vlow = 1.14
 .param vhigh = 1.26
-.param tstep = {21 / fclk}
-.param tstop = {tstep + 1u + 24 / fclk}
-.param tlow0 = {tstep - 10 / fclk}
-.param tlow1 = {tstep - 5 / fclk}
-.param thigh0 = {tstop - 10 / fclk}
-.param thigh1 = {tstop - 5 / fclk}
+.param tstop = {21 / fclk}
+.param tlast = {tstop - 5 / fclk}
+.param tearly = {tstop - 10 / fclk}
 .param preset = 8
 .param tfast = {(16 - preset) / fclk}
-.csparam tstep = {tstep}
 .csparam tstop = {tstop}
-.csparam tlow0 = {tlow0}
-.csparam tlow1 = {tlow1}
-.csparam thigh0 = {thigh0}
-.csparam thigh1 = {thigh1}
+.csparam tlast = {tlast}
+.csparam tearly = {tearly}
 .csparam tfast = {tfast}
 .csparam clock = {fclk}
-.csparam half = {vlow / 2}
+.csparam vlow = {vlow}
+.csparam vhigh = {vhigh}
 
 * supplies, pd low throughout
 .param vstart = {vlow}
-Vdd     vdd_s  0      PWL(0 {vlow} {tstep} {vlow} {tstep + 1u} {vhigh})
+Vdd     vdd_s  0      {vstart}
 Vpd     pd_s   0      0
 
 .include harness.inc
@@ -57,24 +51,47 @@ save i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) xdut.fast
 tran 0.1n 1n
 meas tran istart avg i(vcrep) from=0.2n to=1n
 let gmean = -istart * tstop / 0.5 * clock
-alter vmean dc = $&gmean
+set gmean = "$&gmean"
+alter vmean dc = $gmean
 
+* record at 1.14 V
 tran 1n $&tstop 0 5n
+set low_plot = "$curplot"
 
 * fast must fall within its preset count, or the settle counter started
 * elsewhere and the record is no settled one
+let half = vlow / 2
 meas tran fast_end when xdut.fast=$&half fall=1 to=$&tfast
 let fast_end_us = fast_end * 1e6
 echo "fast_end_us = $&fast_end_us"
 
-* change of each output, and the drift of each supply's last two windows
+* last two windows at 1.14 V
+foreach k 1 2 3 4
+  meas tran before$k avg i(vl$k) from=$&tearly to=$&tlast
+  meas tran low$k avg i(vl$k) from=$&tlast to=$&tstop
+end
+
+* record at 1.26 V
+* A reset restores Vmean and drops the save list, so both are set again.
+alterparam vstart = $&vhigh
+reset
+save i(vl1) i(vl2) i(vl3) i(vl4) xdut.fast
+alter vmean dc = $gmean
+tran 1n $&tstop 0 5n
+
+let half = vhigh / 2
+meas tran fast_end when xdut.fast=$&half fall=1 to=$&tfast
+let fast_end_us = fast_end * 1e6
+echo "fast_end_us = $&fast_end_us"
+
+* change of each output, and the drift into each record's last window
 let drift = 0
 let low_drift = 0
 foreach k 1 2 3 4
-  meas tran before avg i(vl$k) from=$&tlow0 to=$&tlow1
-  meas tran low avg i(vl$k) from=$&tlow1 to=$&tstep
-  meas tran earlier avg i(vl$k) from=$&thigh0 to=$&thigh1
-  meas tran high avg i(vl$k) from=$&thigh1 to=$&tstop
+  meas tran earlier avg i(vl$k) from=$&tearly to=$&tlast
+  meas tran high avg i(vl$k) from=$&tlast to=$&tstop
+  let low = {$low_plot}.low$k
+  let before = {$low_plot}.before$k
   let change = 100 * abs(high / low - 1)
   let low_ua = low * 1e6
   let high_ua = high * 1e6

@@ -18,6 +18,9 @@ Xcrep   crep   0      cap_cmim w=36.5u l=36.5u
 Vcrep   crep   0      PWL(0 0 48u 0.5)
 
 .control
+* The mean of the last four cycles still falls by about 0.05% a microsecond
+* at 48 us at slow_cold. Ending 24 us after the ramp puts it 0.38% higher,
+* so the record keeps 28 us.
 save i(vl1) i(vl2) i(vl3) i(vl4) i(vcrep) xdut.x xdut.gn xdut.fast xdut.xanalog.xcore_bot p_vref p_fclk
 tran 1n 48u 0 5n
 let i1 = i(vl1)

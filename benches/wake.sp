@@ -1,12 +1,12 @@
 wake: settling of every output after power-down, released at the worst clock phase
 * ------------------------------------------------------------------------------
-* wake.sp   pd held 5 us, released so the reset misses a falling edge
+* wake.sp   pd held 2.5 to 3.5 us, released at the worst phase
 * ------------------------------------------------------------------------------
 
 .include ../spice/pudscbias.spice
 
 .param duty = 0.5
-.param release = 5u
+.param release = 1u
 
 * supplies
 Vdd     vdd_s  0      {vdd}
@@ -20,12 +20,14 @@ Vcrep   crep   0      PWL(0 0 35u 0.5)
 
 .control
 * reset delay at this corner
+* The operating point is the power-down state, so pd can fall at 1 us and
+* the run ends 1.5 us later, about twice the slowest delay.
 save xdut.ready p_fclk
-tran 1n 7u 0 5n
+tran 1n 2.5u 0 5n
 let half = 0.5 * maximum(v(xdut.ready))
 set half = "$&half"
-meas tran ready_at when xdut.ready=$half rise=1 from=5u
-let reset_delay = ready_at - 5e-6
+meas tran ready_at when xdut.ready=$half rise=1 from=1u
+let reset_delay = ready_at - 1e-6
 let fck = v(p_fclk)[0]
 set clock = "$&fck"
 set reset_delay = "$&reset_delay"
@@ -35,9 +37,14 @@ echo "reset_delay_us = $&reset_delay"
 * The counter starts on the first falling clock edge after the reset lets
 * go. pd is released so that the reset lets go 20 ns after a falling edge,
 * which delays fast by one whole period against the best phase. The bench
-* clock falls at (k + 0.5) / fclk.
-let edge = (ceil((5e-6 + reset_delay - 20e-9) * fck - 0.5) + 0.5) / fck
+* clock falls at (k + 0.5) / fclk. pd is held at least 2.5 us, the 2 us of
+* the drift check below and a margin.
+let edge = (ceil((2.5e-6 + reset_delay - 20e-9) * fck - 0.5) + 0.5) / fck
 let release = edge + 20e-9 - reset_delay
+
+* The mean of the last four cycles still falls by about 0.04% a microsecond
+* at the end of the record at slow_cold. Ending 24 us after release puts it
+* 0.27% higher, so the record keeps 28 us.
 let stop = release + 28e-6
 set release = "$&release"
 set stop = "$&stop"

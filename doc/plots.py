@@ -25,8 +25,9 @@ CORNERS = ("typical", "slow_cold", "fast_hot")
 COLOURS = {"typical": "tab:blue", "slow_cold": "tab:green", "fast_hot": "tab:red"}
 PERIOD = 1e-6
 
-# release of each settling record, as in its bench
-RELEASE = {"wake": 5e-6, "startup": 20e-6}
+# end of the supply ramp of the start-up record, as in its bench; the wake
+# bench writes its own release time, picked at each corner
+RAMP_END = 20e-6
 
 # error budget of the output current, in percent
 BUDGET = {
@@ -130,7 +131,12 @@ def plot_settling(run, label, out):
             time, columns = measure.read_wrdata(
                 os.path.join(run_folder(run, bench, corner), bench + ".txt"))
             *outputs, ideal = columns
-            release = RELEASE[bench]
+            if bench == "wake":
+                _, (recorded,) = measure.read_wrdata(os.path.join(run_folder(run, bench, corner),
+                                                                  "wake_release.txt"))
+                release = recorded[-1]
+            else:
+                release = RAMP_END
             count = int((time[-1] - release) / PERIOD)
             means = measure.cycle_means(time, outputs[0], release, PERIOD, count)
             ratio = [100 * (mean / ideal[-1] - 1) for mean in means]
