@@ -7,6 +7,10 @@ startup: settling of every output after a supply ramp
 
 .param duty = 0.5
 
+* Under KLU the ramp stopped at typical with "timestep too small" in a diode
+* of the pad cell, so this deck takes ngspice's default solver again.
+.option sparse
+
 * supplies
 Vdd     vdd_s  0      PWL(0 0 20u {vdd})
 Vpd     pd_s   0      0

@@ -312,7 +312,9 @@ from those single runs and not from sign-off.
        of two periods is held to 0.1% in every sample. The statistic then
        reads 3.47% in the CI run of commit
        e92af01 and stands open on signoff/pending, because the records at
-       duty 0.45 carry the sampling term that the resistor left out.
+       duty 0.45 carry the sampling term that the resistor left out. A
+       third plate on Cx met the row in three recorded attempts only at the
+       cost of the wake's margin (doc/failures.rst, note 32).
      - offset bench (accuracy_mismatch and accuracy_mismatch_drift,
        30 samples)
    * - D3
@@ -358,7 +360,12 @@ from those single runs and not from sign-off.
        solver (doc/failures.rst, note 22).
      - minor
      - The lowest bottom-plate voltage is judged over the whole wake and
-       start-up records too. The datasheet states what the injection row
-       can resolve.
+       start-up records too. On the start-up it reads -0.329 V and stands
+       open on signoff/pending, after three clamps of x kept the follower
+       off (doc/failures.rst, note 31). The spread of the injection row was
+       the start-up pulling d in the switch deck, which now holds d at its
+       loop average and resolves about 0.001%. The row then reads +0.0545%
+       at typical, from the wiring across C in the extraction, and stands
+       open on signoff/pending (note 33).
      - bottom_plate_wake and bottom_plate_startup; the datasheet's model
        section

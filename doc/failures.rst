@@ -699,5 +699,8 @@ through with the figures of trtol=1 (wake 18 us, start-up 19 us, bottom plate
 -0.329 V) and 18% fewer time points, but took as long. trtol stays at 1.
 The KLU solver ran a 6 us copy of the output deck at typical in 90 s against
 111 s with ngspice's default solver, with the same currents to six digits,
-so every deck now selects it, but for the noise decks of the model, which
-select the default solver again because .noise is wrong under KLU.
+so every deck now selects it. The noise decks of the model select the
+default solver again, because .noise is wrong under KLU, and so does the
+start-up deck: in the clean-clone CI run of commit d2e9564 its ramp at
+typical stopped under KLU at 13.3 us with "timestep too small" in a diode of
+the pad cell, where the default solver had run through at every corner.
