@@ -153,11 +153,10 @@ CI and reported in the crossing runs document.
 -----------------------------
 
 Every figure in this section comes from the clean-clone CI run of commit
-e92af01 (``.ci/run`` with an empty HOME, 2026-12-25, about 2,790 s on eight
-cores). Its ``signoff run signoff/pudscbias.toml`` ended SIGNOFF FAIL on
-model_injection alone, which then went on signoff/pending with the other
-open rows (section 8), and the configurations of the core, the mirror, the
-start-up and the analog block ended SIGNOFF PASS. Every
+68e4518 (``.ci/run`` with an empty HOME, 2026-12-25, about 2,337 s on eight
+cores), in which ``signoff run signoff/pudscbias.toml`` ended SIGNOFF OPEN
+with the rows of signoff/pending open and the configurations of the core,
+the mirror, the start-up and the analog block ended SIGNOFF PASS. Every
 whole-circuit figure comes from the analog block (core, start-up, mirror and
 their route) as extracted from its layout, with the enable, sleep and phases
 blocks and the pad cell as schematics. The phase logic is the netlist that
@@ -195,9 +194,9 @@ The rows of the specification are listed first.
    * - line, 1.14 to 1.26 V
      - extracted analog
      - 1% at most
-     - 0.022%
+     - 0.020%
      - 0.026%
-     - 0.015%
+     - 0.013%
    * - ripple, peak to peak over the mean
      - extracted analog
      - 2% at most
@@ -237,9 +236,9 @@ The rows of the specification are listed first.
    * - model, model against transistors at 1 MHz
      - model, extracted analog
      - 1% at most
-     - 0.029%
-     - 0.066%
-     - 0.055%
+     - 0.040%
+     - 0.071%
+     - 0.038%
 
 The project's own rows follow. They hold the budgets of the design and the
 conditions that the specification's rows rest on.
@@ -288,7 +287,7 @@ conditions that the specification's rows rest on.
      - extracted analog
      - 3% at most
      - 0.505%
-     - 0.706%
+     - 0.673%
      - 0.200%
    * - wake_margin, wake with 3 us of margin (open)
      - extracted analog
@@ -324,7 +323,7 @@ conditions that the specification's rows rest on.
      - extracted analog
      - -0.3 V at least
      - -0.244 V
-     - -0.255 V
+     - -0.256 V
      - -0.241 V
    * - bottom_plate_startup, over the start-up record (open)
      - extracted analog
@@ -348,7 +347,7 @@ conditions that the specification's rows rest on.
      - schematic, routed logic
      - 0.5 ns at least
      - 0.855 ns
-     - 1.04 ns
+     - 1.05 ns
      - 0.740 ns
    * - early_late
      - schematic, routed logic
@@ -383,25 +382,28 @@ conditions that the specification's rows rest on.
    * - line_settled_low / line_settled, drift at 1.14 / 1.26 V
      - extracted analog
      - 0.02% at most
-     - 0.0055 / 0.0058%
-     - 0.0091 / 0.0079%
-     - 0.0010 / 0.0050%
+     - 0.0055 / 0.0060%
+     - 0.0091 / 0.015%
+     - 0.0010 / 0.0010%
 
 The line figure was 0.05 to 0.12% in the earlier CI runs, whose windows at
-1.14 V still held the tail of the wake. From the settled start it reads
-about 0.02% at every corner. The error at duty 45% exceeds that at 55%,
-because x at the opening of ph2 lies further above its average when ph2 is
-short, and the sampling term stands on the pending list (section 8).
+1.14 V still held the tail of the wake. The line bench now takes two records
+of 21 periods, one at 1.14 V and one at 1.26 V, each started from its own
+balanced loop, and compares their last windows. The error at duty 45%
+exceeds that at 55%, because x at the opening of ph2 lies further above its
+average when ph2 is short, and the sampling term stands on the pending list
+(section 8).
 
-accuracy_mismatch now runs every sample switched at both ends of the duty
-range from its own operating point, so it carries the sampling, averaging
-and injection terms that the mean resistor of the earlier bench left out.
-Its worst output averages 1.74% with a sigma of 0.57% over the
-30 samples, and mean plus three sigma misses the 3% line. The row is open on
-signoff/pending and waits on the same larger Cx as the sampling term.
+accuracy_mismatch runs every sample switched at both ends of the duty range
+from its own operating point, so it carries the sampling, averaging and
+injection terms. Its worst output averages 1.74% with a sigma of
+0.57% over the 30 samples, and mean plus three sigma misses the 3%
+line. A third plate on Cx met the row at 18.4 and 22.1 pF in copies of the
+bench, but the wake at slow_cold then took 19 and 20 us, so the row is open
+on signoff/pending with those attempts (failure note 32).
 
 The output current against the supply is plotted below, from the line bench
-of the CI run of commit b5f010a, with the earlier windows.
+of the CI run of commit 68e4518.
 
 .. image:: supply.png
    :alt: change of each output from 1.14 to 1.26 V at every corner
@@ -445,7 +447,7 @@ current.
      - fast_hot
    * - reset delay, pd falling to ready
      - 0.31 us
-     - 0.68 us
+     - 0.66 us
      - 0.19 us
    * - wake to within 1%, pd at its worst phase
      - 17 us
@@ -469,7 +471,7 @@ current.
      - -0.12 V, -0.10 V
    * - lowest bottom plate on wake and on start-up
      - -0.244 V, -0.329 V
-     - -0.255 V, -0.329 V
+     - -0.256 V, -0.329 V
      - -0.241 V, -0.286 V
 
 On wake x falls below ground before the OTA has lifted gn, and repaying that
@@ -480,7 +482,8 @@ ramp x falls further, and the bottom plate of the switched capacitor reaches
 -0.329 V against the -0.3 V of its row (bottom_plate_startup, open). A
 junction at these temperatures conducts only near 0.7 V, so nothing is
 injected into the substrate, but the row keeps its margin. The plot shows
-the cycle averages of output 1 against Vref·fck·C.
+the cycle averages of output 1 against Vref·fck·C, from the wake and startup
+benches of the CI run of commit 68e4518.
 
 .. image:: settling.png
    :alt: cycle averages of output 1 after wake and after the supply ramp
@@ -530,7 +533,7 @@ decode is listed below.
 
 The testpad bench holds the pad current to its internal branch with the pad
 held at 0.3 and 0.9 V by the tester through 1 kOhm (stretch row pad_match,
-section 4). The worst match in the CI run of commit e92af01 is 0.265% at
+section 4). The worst match in the CI run of commit 68e4518 is 0.265% at
 fast_hot with the pad at 0.3 V. The whole-circuit benches run with the test
 mode off and the pad cell attached.
 
@@ -672,7 +675,7 @@ block runs alone, and each is held by a row to its line of the error budget.
 
 The model against the transistors and the terms of the model at each corner
 are listed below, from the model and model_terms benches of the CI run of
-commit e92af01. The currents are those of output 1. All four outputs read
+commit 68e4518. The currents are those of output 1. All four outputs read
 the same to the printed digits.
 
 .. list-table::
@@ -687,17 +690,17 @@ the same to the printed digits.
      - 1.10285 uA
      - 0.90338 uA
    * - model
-     - 1.00799 uA
-     - 1.11008 uA
-     - 0.90532 uA
+     - 1.00809 uA
+     - 1.11014 uA
+     - 0.90517 uA
    * - transistors, whole circuit
      - 1.00769 uA
      - 1.10935 uA
      - 0.90483 uA
    * - model against transistors (row model, 1% at most)
-     - 0.029%
-     - 0.066%
-     - 0.055%
+     - 0.040%
+     - 0.071%
+     - 0.038%
    * - x at the ph2 opening, mean of x
      - 2.93 mV, -0.701 mV
      - 3.75 mV, -0.861 mV
@@ -743,9 +746,9 @@ accuracy_mismatch (section 4).
    * - model_injection
      - extracted analog
      - -0.05 to 0.05%
-     - +0.044%
-     - +0.047%
-     - +0.058%
+     - +0.054%
+     - +0.052%
+     - +0.041%
    * - model_averaging
      - extracted analog
      - -0.3 to 0.3%
@@ -765,10 +768,13 @@ accuracy_mismatch (section 4).
      - -0.042%
      - -0.175%
 
-The injection row can resolve about 0.03%. The switch deck integrates the
-charge of the source that holds x, and failure note 22 found that charge
-moving by that much with the solver's tolerance, so a reading within 0.03%
-of the 0.05% line does not tell a met line from a missed one.
+The switch deck of the injection row holds d at its loop average, so the
+start-up stays released, and takes off the current that x draws with the
+switches idle, which the leakage term already holds. Its figure then moves by
+about 0.001% between reltol 1e-7 and 1e-8. The row misses its line at
+typical and slow_cold by the 3.78 fF that the extraction puts between the
+plates of C, of which the kit's model of cap_cmim may already hold a share
+in its perimeter term (failure note 33).
 
 Two planted faults move the OTA term. second_stage_width draws the OTA's
 second stage at twice the width of its mirror load in the schematic and the
@@ -999,7 +1005,7 @@ block alone. Their figures are listed below.
      - analog_balance, each output against Vref·fck·C with the switched
        capacitor as its mean resistor: -0.174 / -0.160 / -0.266% (-1 to 1%)
 
-Each configuration ended SIGNOFF PASS in the CI run of commit e92af01, with
+Each configuration ended SIGNOFF PASS in the CI run of commit 68e4518, with
 no DRC error and a netgen LVS match, the mirror's source devices merged from
 their halves. The route adds about 148 fF to the wiring of the three blocks.
 Its extraction holds no capacitance from a phase line to d or vbp. The

@@ -31,11 +31,9 @@ source devices of the mirror, and the last filter capacitor sits at their gates.
 
 ## 2. Results
 
-The clean-clone CI run of commit e92af01 (`.ci/run` with an empty HOME, 2026-12-25) exited 2 after about 2,790 s on
-eight cores. The configurations of the core, the mirror, the start-up and the analog block ended SIGNOFF PASS.
-`signoff run signoff/pudscbias.toml` ended SIGNOFF FAIL on one row, model_injection, which read +0.058% at fast_hot
-against 0.05% once its switch deck held the whole analog block. That row was then put on signoff/pending (below),
-and CI was not run again, so the next CI run is the first to judge it there. The table gives each
+The clean-clone CI run of commit 68e4518 (`.ci/run` with an empty HOME, 2026-12-25) exited 0 after about 2,337 s on
+eight cores. The configurations of the core, the mirror, the start-up and the analog block ended SIGNOFF PASS, and
+`signoff run signoff/pudscbias.toml` ended SIGNOFF OPEN with the rows of signoff/pending open. The table gives each
 row of the specification with its worst figure over the three corners. "Extracted" means the analog block (core,
 start-up, mirror and their route) as extracted from its layout, with the enable, sleep and phases blocks and the
 pad cell as schematics. The datasheet (doc/datasheet.rst) gives every row at every corner, the project's own rows
@@ -54,19 +52,20 @@ and the model.
 | stability, phase margin | 55 deg at least | 70.2 deg, fast_hot | extracted |
 | startup, from a supply ramp | 50 us at most | 19.0 us, slow_cold | extracted |
 | pad_match (stretch) | 1% at most | 0.265%, fast_hot vpad=0.3 | schematic mirror |
-| model, against the transistors at 1 MHz | 1% at most | 0.066%, slow_cold | model, extracted |
+| model, against the transistors at 1 MHz | 1% at most | 0.071%, slow_cold | model, extracted |
 
-Five rows stand open on signoff/pending, each with its figures and reason:
+Five rows stand open on signoff/pending, each with its figures, its reason and three or more recorded attempts:
 - model_sampling: x at the opening of ph2 lies above its average, +0.923% at slow_cold against the
-  0.5% line of the error budget, because Cx is 14.7 pF; a larger Cx waits on the wake (doc/failures.rst, note 21).
-- accuracy_mismatch: with every sample now switched at both ends of the duty range, mean plus three sigma reads
-  3.47% against 3%. The earlier bench held x with a DC resistor and left the sampling term
-  out (note 32).
+  0.5% line of the error budget, because Cx is 14.7 pF (doc/failures.rst, note 21).
+- accuracy_mismatch: with every sample switched at both ends of the duty range, mean plus three sigma reads
+  3.47% against 3%. A larger Cx meets it, but only at the cost of the wake's margin
+  (note 32).
 - wake_margin: the wake at the worst phase of pd reads 18.0 us at slow_cold against the 17 us that
   leave 3 us of margin (note 30).
-- model_injection: +0.058% at fast_hot against 0.05%, within the 0.03% that the row can resolve (notes 22 and 33).
 - bottom_plate_startup: the bottom plate reaches -0.329 V on the supply ramp against
-  -0.3 V (note 31).
+  -0.3 V, because the switched capacitor pumps x down before the start-up engages (note 31).
+- model_injection: +0.0545% at typical against 0.05%, from the 3.78 fF that the extraction puts across C
+  (note 33).
 
 All five planted faults were caught:
 
@@ -84,7 +83,7 @@ Two commands do everything on a fresh machine, from the root of a clone:
 
 | Command | What it does |
 |---|---|
-| `make run` | draws the analog blocks and simulates the whole circuit at typical with a 50% clock and the extracted analog block, and prints the four output currents (iout_ua), with the elapsed time every 30 s; the same transient took 358 to 513 s in the CI run of commit e92af01 |
+| `make run` | draws the analog blocks and simulates the whole circuit at typical with a 50% clock and the extracted analog block, and prints the four output currents (iout_ua), with the elapsed time every 30 s; the same transient took 365 s in the CI run of commit 68e4518 |
 | `make test` | installs the Python packages, builds the gm/ID and delay tables, runs the unit tests and the sizing checks, draws the core, routes the phase logic through the stock flow, runs `signoff run` on the configurations of the core, the mirror, the start-up and the analog block and on signoff/pudscbias.toml, and prints signoff/pending; .ci/run calls it |
 
 Further targets, none of them part of CI:
@@ -106,43 +105,52 @@ installs the Python packages.
 
 ## 4. Run budget
 
-Every transient bench runs under second-order gear with trtol=1 and a 5 ns step limit (the reasons are in
-doc/failures.rst, note 10). The output, line and model records start from the balanced loop: a bench source draws
+Every transient bench runs under second-order gear with trtol=1, a 5 ns step limit and the KLU solver (the reasons
+are in doc/failures.rst, notes 10 and 34). The output, line and model records start from the balanced loop: a bench source draws
 the switched capacitor's mean current from x for the operating point and lets go at t = 0, and an .ic presets the
 settle counter, so fast holds only for the first six cycles (benches/settled.inc). The table lists each bench of
-the sign-off run of signoff/pudscbias.toml with its runs, from the clean-clone CI run of commit e92af01, where up
+the sign-off run of signoff/pudscbias.toml with its runs, from the clean-clone CI run of commit 68e4518, where up
 to eight runs shared eight cores. A run's time is read from the files of its run folder, from the first written to
 the last, and the sum of those times stands for the CPU time.
 
 | Bench | Record | Runs | Time of one run | CPU time |
 |---|---|---|---|---|
-| output | balanced start, 20 periods, last 5 averaged | 3 corners at duty 0.5, 6 at the duty ends, 1 coupled | 358 to 513 s | 4,385 s |
-| line | balanced start at 1.14 V, step at 21 us, 46 us | 3 | 982 to 1138 s | 3,179 s |
-| startup | 20 us supply ramp, 28 us after it | 3 | 855 to 886 s | 2,617 s |
-| wake | reset delay run, 5 to 6 us power-down, 28 us after release | 3 | 697 to 842 s | 2,278 s |
-| model | block runs, whole circuit as the output bench | 3 | 571 to 650 s | 1,855 s |
-| phases | 1.8 us at 10 MHz, two wakes, 39.2 us of logic alone | 3 | 538 to 619 s | 1,718 s |
-| offset | operating point and two switched records of 12 periods per sample | 30 samples | 30 to 45 s | 1,026 s |
-| model_terms | block runs of the model | 3 | 101 to 107 s | 310 s |
-| powerdown | 5 us running, 25 us in power-down | 1 | 218 s | 218 s |
-| flow | stock flow of the phase logic | 1 | 53 s | 53 s |
-| release | operating points | 6 | 6 to 8 s | 39 s |
-| mismatch | operating points | 30 samples | 0 to 1 s | 18 s |
-| loop | operating points and AC | 3 | 2 to 12 s | 17 s |
+| output | balanced start, 20 periods, last 5 averaged | 3 corners at duty 0.5, 6 at the duty ends, 1 coupled | 299 to 386 s | 3,377 s |
+| line | two balanced records of 21 periods, at 1.14 and 1.26 V | 3 | 729 to 809 s | 2,314 s |
+| startup | 20 us supply ramp, 28 us after it, default solver | 3 | 687 to 751 s | 2,140 s |
+| wake | reset delay run of 2.5 us, 1 us of power-down, 28 us after release | 3 | 526 to 612 s | 1,714 s |
+| model | block runs, whole circuit as the output bench | 3 | 485 to 522 s | 1,525 s |
+| phases | two wakes of 15 counted cycles, measured edges at 1 MHz, 12.65 us | 3 | 278 to 314 s | 903 s |
+| offset | operating point and two switched records of 12 periods per sample | 30 samples | 26 to 33 s | 854 s |
+| model_terms | block runs of the model | 3 | 141 to 144 s | 427 s |
+| powerdown | 5 us running, 25 us in power-down | 1 | 192 s | 192 s |
+| flow | stock flow of the phase logic | 1 | 47 s | 47 s |
+| release | operating points | 6 | 6 to 7 s | 38 s |
+| mismatch | operating points | 30 samples | 0 to 1 s | 15 s |
 | testpad | operating points | 6 | 1 to 2 s | 9 s |
+| loop | operating points and AC | 3 | 2 s | 6 s |
 | ratio | operating point | 3 | under 1 s | 1 s |
 | rules | own layout rules on the analog GDS | 1 | under 1 s | 0 s |
 | logic | Icarus testbenches | 1 | under 1 s | 0 s |
-| five planted faults | their rows, GDS rebuilt where the layout moves | 5 | | 339 s of wall time |
-| sum | | | | about 17,723 s |
+| five planted faults | their rows, GDS rebuilt where the layout moves | 5 | | 442 s of wall time |
+| sum | | | | about 14,004 s |
 
-That run of signoff/pudscbias.toml took 2,606 s of wall time, and the whole of `.ci/run` 2,790 s. The sum of
-17,723 CPU seconds is above the 12,000 s aimed at: on a machine of two cores the sign-off run alone would need
-about 148 minutes, which leaves no room within CI's 120 minutes. The steady-state records cannot be cut much
-further, because the loop settles with a time constant near 3 us, the line step moves the outputs by about 5% and
-takes some 24 cycles to settle, and each drift row needs two windows of five cycles. The next cuts are the
-start-up, phases and wake records, which now take most of the run. The configurations of the four drawn blocks
-take seconds each, and `make layout` and `make flow` take a few seconds and about a minute.
+That run of signoff/pudscbias.toml took about 2,224 s of wall time, and the whole of `.ci/run` about 2,337 s. The sum of
+14,004 CPU seconds is above the 12,000 s aimed at, by about 2,000 s: on a machine of two cores the sign-off run alone
+would need about 117 minutes, and with the rest of `.ci/run` (about 113 s on eight cores) it fills CI's 120 minutes
+there with no margin. The same benches summed to about 17,723 s in the CI run of commit e92af01. The cuts since
+then are the phases bench,
+which wakes first from a collapsed rail and counts at 10 MHz between its measured edges (1,718 to 903 s), the KLU
+solver in every transient deck but the start-up's (about a fifth less per run), and the line bench's two balanced
+records in place of a supply step.
+
+Most of a whole-circuit transient goes into the few nanoseconds after each clock edge, where the phase logic and
+the switches take steps of about 10 ps, about 1,000 time points a period. The records cannot be cut much further:
+the loop settles with a time constant near 3 us, each drift row needs two windows of five cycles, and the wake and
+start-up records still move their final current by about 0.05% per microsecond at their ends. A larger trtol
+stopped the wake and start-up at slow_cold, and trtol=2 saved no time (doc/failures.rst, note 34). The
+configurations of the four drawn blocks take seconds each, and `make layout` and `make flow` take a few seconds
+and about a minute.
 
 ## 5. Layout of the repository
 
