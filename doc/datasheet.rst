@@ -817,7 +817,7 @@ lists output 1 of each point. All four outputs agree to the printed digits.
 
 The sweep was run once on commit b5f010a, at the same time as its CI run,
 before the diode moved into the mirror and the records started from the
-balanced loop, and was not run again on commit e92af01. Its 1 MHz point read
+balanced loop, and was not run again since. Its 1 MHz point read
 the same currents as that CI run. Every point lies within 0.06% of the
 transistors, against the 1% of the model row.
 
