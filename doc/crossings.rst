@@ -10,8 +10,9 @@ Crossing runs
 
 The locked corners pair slow devices with cold, low supply and slow
 passives, and fast devices with hot, high supply and fast passives. The
-crossings below take the other combinations that the specification's
-ranges allow. They are defined in benches/crossings.toml, which shares the
+crossings below take five of the other combinations that the
+specification's ranges allow. Slow devices at 85 C are not among them.
+They are defined in benches/crossings.toml, which shares the
 bench list of the sign-off configuration, and ``make crossings`` runs them
 outside CI. Every figure on this page but the last table of section 2 comes
 from the schematic netlists of commit bfb196d, run by ``make crossings`` on 2026-12-24 (67 minutes on one

@@ -65,7 +65,8 @@ ports are listed below.
      - 1.2 V core supply and ground
    * - vref
      - input
-     - reference voltage, 0.5 V
+     - reference voltage, 0.5 V, supplying about Vref·fck·C as one charge
+       packet a clock cycle
    * - clk
      - input
      - clock, 1 MHz, duty cycle 45 to 55%
@@ -116,10 +117,16 @@ judged at the three corners of the second table.
    * - test pad voltage
      - 0.3 to 0.9 V
      - 0.6 V
+   * - vref source
+     - 100 Ohm with 10 pF at the pin
+     - 100 Ohm
 
-The locked corners are listed in the next table. A crossing of the ranges
-(slow devices at high temperature, fast devices at low supply) is run outside
-CI and reported in the crossing runs document.
+A source resistance R lowers every output by about R·fck·C, 0.2% per kOhm.
+
+The locked corners are listed in the next table. Five crossings of the
+ranges, none with slow devices at 85 C, are run outside CI with the block
+benches, and one of them (ff_cold_high) with the whole circuit at 0.5 and
+2 MHz; they are reported in the crossing runs document.
 
 .. list-table::
    :header-rows: 1
@@ -476,8 +483,11 @@ current.
 
 On wake x falls below ground before the OTA has lifted gn, and repaying that
 charge keeps the outputs 20 to 30% high through most of fast. The wake
-therefore has two clock cycles of margin at slow_cold, against the three
-microseconds aimed at (wake_margin, open on signoff/pending). On the supply
+therefore leaves under one clock cycle of margin at slow_cold on the schematic
+(19.2 us, failure note 30), against the three microseconds aimed at
+(wake_margin, open on signoff/pending), and with slow devices at 85 C and
+1.14 V it reaches the 20 us limit (20.0 us from the wake bench lengthened to a
+60 us record, schematic of commit 6859013, run outside CI). On the supply
 ramp x falls further, and the bottom plate of the switched capacitor reaches
 -0.329 V against the -0.3 V of its row (bottom_plate_startup, open). A
 junction at these temperatures conducts only near 0.7 V, so nothing is
