@@ -121,7 +121,8 @@ judged at the three corners of the second table.
      - 100 Ohm with 10 pF at the pin
      - 100 Ohm
 
-A source resistance R lowers every output by about R·fck·C, 0.2% per kOhm.
+A source resistance R lowers every output by about R·fck·C, 0.2% per kOhm,
+worked out from the charge packet and not simulated.
 
 The locked corners are listed in the next table. Five crossings of the
 ranges, none with slow devices at 85 C, are run outside CI with the block
@@ -487,7 +488,8 @@ therefore leaves under one clock cycle of margin at slow_cold on the schematic
 (19.2 us, failure note 30), against the three microseconds aimed at
 (wake_margin, open on signoff/pending), and with slow devices at 85 C and
 1.14 V it reaches the 20 us limit (20.0 us from the wake bench lengthened to a
-60 us record, schematic of commit 6859013, run outside CI). On the supply
+60 us record, schematic of commit 6859013 with wcs resistors, capacitors and
+bipolars, run outside CI). On the supply
 ramp x falls further, and the bottom plate of the switched capacitor reaches
 -0.329 V against the -0.3 V of its row (bottom_plate_startup, open). A
 junction at these temperatures conducts only near 0.7 V, so nothing is
